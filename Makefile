@@ -1,0 +1,55 @@
+# ------------------------------------------------------------------------------
+# Makefile   builds and runs the dhowdriver views
+# ------------------------------------------------------------------------------
+
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+PDK       := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG    := signoff/dhowdriver.toml
+CELLS     := input_stage interstage output_stage bias level_up det_switch \
+             peak_detector threshold_ladder comparator
+NETLISTS  := $(CELLS:%=build/xschem/%.spice)
+BENCHES   := sparam thd fullswing power prbs startup testmode
+
+.PHONY: all netlist table check clean
+
+all: table
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+netlist: $(NETLISTS) build/rtl/swing_seq.vvp
+
+# xschem writes an empty netlist rather than failing, so the result is checked.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $< >/dev/null 2>&1 || true
+	@grep -qi '^\.subckt $*\b' $@ || { echo "netlist of $< failed"; rm -f $@; exit 1; }
+
+# Icarus image of the sequencer, loaded by d_cosim in the benches
+build/rtl/swing_seq.vvp: rtl/swing_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Typical benches and their table
+# ------------------------------------------------------------------------------
+
+table: netlist
+	tclsh scripts/typical_table.tcl $(CONFIG) $(BENCHES)
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+check: netlist
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,72 @@
+* power.sp   supply power with test mode off
+
+* ------------------------------------------------------------------------------
+* Whole block at rest, inputs and outputs terminated
+* ------------------------------------------------------------------------------
+
+.include spice/dhowdriver.spice
+.include benches/lib/fixture.spice
+
+vcc   vcc      0 {vdd}
+vcore vdd_core 0 {vdd_core}
+xref  vcc iref 0 iref_reference
+
+ven   en      0 pwl(0 0 1n {vdd_core})
+vtest test_en 0 0
+vclk  clk     0 0
+vrst  rst_n   0 0
+vst   start   0 0
+
+vsp emfp 0 {vdd}
+vsn emfn 0 {vdd}
+xsp emfp bp source_side
+xsn emfn bn source_side
+xbp bp inp 0 bump_pad
+xbn bn inn 0 bump_pad
+
+xdut vcc vdd_core 0 inp inn outp outn iref en test_en clk rst_n start
++ code4 code3 code2 code1 code0 done dhowdriver
+
+xbop mp outp 0 bump_pad
+xbon mn outn 0 bump_pad
+xmp  mp vcc modulator
+xmn  mn vcc modulator
+
+* ------------------------------------------------------------------------------
+* Supply power from a transient, branch currents beside their plan
+* ------------------------------------------------------------------------------
+
+* The idle current is taken from a transient, because a failed operating
+* point would quietly become a transient one.
+
+.control
+set num_threads=1
+option numdgt=8
+save all @q.xdut.xcore.xout.xqtpa.qnpn13g2[ic] @q.xdut.xcore.xout.xqsefp.qnpn13g2[ic]
++ @q.xdut.xcore.xinter.xqstp.qnpn13g2[ic] @q.xdut.xcore.xinter.xqsefp.qnpn13g2[ic]
++ @q.xdut.xcore.xinput.xqstp.qnpn13g2[ic] @q.xdut.xcore.xinput.xqsefp.qnpn13g2[ic]
+tran 10p 40n 0 10p
+let pvcc  = -v(vcc) * i(vcc)
+let pcore = -v(vdd_core) * i(vcore)
+meas tran pvcc_avg  avg pvcc  from=30n to=40n
+meas tran pcore_avg avg pcore from=30n to=40n
+let supply = (pvcc_avg + pcore_avg) * 1000
+echo "supply_mw = $&supply"
+let icc = pvcc_avg / v(vcc)[0] * 1000
+echo "vcc_ma = $&icc"
+
+* branch currents against the plan, mA
+let i_out_tail  = @q.xdut.xcore.xout.xqtpa.qnpn13g2[ic][length(time)-1] * 1000
+let i_ef3       = @q.xdut.xcore.xout.xqsefp.qnpn13g2[ic][length(time)-1] * 1000
+let i_inter     = @q.xdut.xcore.xinter.xqstp.qnpn13g2[ic][length(time)-1] * 1000
+let i_ef2       = @q.xdut.xcore.xinter.xqsefp.qnpn13g2[ic][length(time)-1] * 1000
+let i_input     = @q.xdut.xcore.xinput.xqstp.qnpn13g2[ic][length(time)-1] * 1000
+let i_ef1       = @q.xdut.xcore.xinput.xqsefp.qnpn13g2[ic][length(time)-1] * 1000
+echo "branch output tail   $&i_out_tail mA, plan 10"
+echo "branch EF3 side      $&i_ef3 mA, plan 6"
+echo "branch inter tail    $&i_inter mA, plan 6"
+echo "branch EF2 side      $&i_ef2 mA, plan 4"
+echo "branch input tail    $&i_input mA, plan 3"
+echo "branch EF1 side      $&i_ef1 mA, plan 3"
+.endc
+.end

@@ -1,0 +1,60 @@
+* prbs.sp   PRBS7 eye at 28 Gb/s, 0.25 Vppd input
+
+* ------------------------------------------------------------------------------
+* Whole block between a PRBS7 source and the modulator
+* ------------------------------------------------------------------------------
+
+.include spice/dhowdriver.spice
+.include benches/lib/fixture.spice
+.include benches/lib/prbs7_28g.spice
+
+vcc   vcc      0 {vdd}
+vcore vdd_core 0 {vdd_core}
+xref  vcc iref 0 iref_reference
+
+ven   en      0 {vdd_core}
+vtest test_en 0 0
+
+* sequencer outputs at their idle levels
+vcode code4 0 0
+vc3   code3 0 0
+vc2   code2 0 0
+vc1   code1 0 0
+vc0   code0 0 0
+vcclk cmp_clk 0 0
+vdrst det_rst 0 0
+
+* The pattern is 0.25 Vppd of EMF. The generator EMF is twice that, so the
+* matched input pads see 0.25 Vppd.
+vmid  mid 0 0
+xprbs pat_p pat_n mid prbs7_28g
+esp emfp vcc pat_p mid 2
+esn emfn vcc pat_n mid 2
+xsp emfp bp source_side
+xsn emfn bn source_side
+xbp bp inp 0 bump_pad
+xbn bn inn 0 bump_pad
+
+xdut vcc vdd_core 0 inp inn outp outn iref en test_en
++ code4 code3 code2 code1 code0 cmp_clk det_rst cmp dhowdriver_core
+
+xbop mp outp 0 bump_pad
+xbon mn outn 0 bump_pad
+xmp  mp vcc modulator
+xmn  mn vcc modulator
+
+* ------------------------------------------------------------------------------
+* Four repetitions of the pattern
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(outp) v(outn) v(inp) v(inn)
+tran 1p 18.2n 0 1p
+linearize v(outp) v(outn)
+wrdata prbs.dat v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,73 @@
+* thd.sp   harmonic distortion at 1.0 Vppd output, 2 GHz
+
+* ------------------------------------------------------------------------------
+* Whole block between its source and the modulator
+* ------------------------------------------------------------------------------
+
+.include spice/dhowdriver.spice
+.include benches/lib/fixture.spice
+
+.param ain   = 0.09
+.param ftone = 2e9
+
+vcc   vcc      0 {vdd}
+vcore vdd_core 0 {vdd_core}
+xref  vcc iref 0 iref_reference
+
+ven   en      0 {vdd_core}
+vtest test_en 0 0
+
+* sequencer outputs at their idle levels
+vcode code4 0 0
+vc3   code3 0 0
+vc2   code2 0 0
+vc1   code1 0 0
+vc0   code0 0 0
+vcclk cmp_clk 0 0
+vdrst det_rst 0 0
+
+* 50 ohm sources at vcc, ain is the EMF amplitude per side
+vsp emfp 0 dc {vdd} sin({vdd} {ain} {ftone} 0 0 0)
+vsn emfn 0 dc {vdd} sin({vdd} {ain} {ftone} 0 0 180)
+xsp emfp bp source_side
+xsn emfn bn source_side
+xbp bp inp 0 bump_pad
+xbn bn inn 0 bump_pad
+
+xdut vcc vdd_core 0 inp inn outp outn iref en test_en
++ code4 code3 code2 code1 code0 cmp_clk det_rst cmp dhowdriver_core
+
+xbop mp outp 0 bump_pad
+xbon mn outn 0 bump_pad
+xmp  mp vcc modulator
+xmn  mn vcc modulator
+
+* ------------------------------------------------------------------------------
+* Input set for 1.0 Vppd, then the record
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+let amp = 0.09
+let target = 1.0
+let pass = 0
+while pass < 4
+  alterparam ain = $&amp
+  reset
+  tran 0.5p 5n 0 1p
+  let vd = v(outp) - v(outn)
+  meas tran vpp pp vd from=3n to=5n
+  let amp = amp * target / vpp
+  let pass = pass + 1
+end
+
+echo "out_vppd_set = $&vpp"
+echo "input_emf_vpp = $&amp"
+linearize v(outp) v(outn)
+wrdata thd.dat v(outp) v(outn)
+.endc
+.end

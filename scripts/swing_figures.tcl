@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------------------
+# swing_figures.tcl   test-mode swing code against output amplitude
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] lib figures.tcl]
+
+set swing_base_v  0.35
+set swing_span_v  0.95
+set top_code      31
+set reading_count 3
+
+# ------------------------------------------------------------------------------
+# Readings
+# ------------------------------------------------------------------------------
+
+# Lines of index, code and amplitude in Vppd, with indices 1, 2 and 3 in order.
+proc read_readings {path} {
+    global top_code reading_count
+    set readings {}
+    set line_number 0
+    foreach line [split [figures::read_text $path] \n] {
+        incr line_number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[llength $words] != 3} {
+            error "$path line $line_number: expected index, code and amplitude, found '[string trim $line]'"
+        }
+        lassign $words index code amplitude
+        set where "$path line $line_number"
+        set index [figures::number $index "$where, index"]
+        set code [figures::number $code "$where, code"]
+        set amplitude [figures::number $amplitude "$where, amplitude"]
+        if {$index != [llength $readings] + 1} {
+            error "$where: reading [expr {[llength $readings] + 1}] was due, found index $index"
+        }
+        if {$code != round($code) || $code < 0 || $code > $top_code} {
+            error "$where: code $code is not a whole number from 0 to $top_code"
+        }
+        if {$amplitude <= 0} {
+            error "$where: amplitude $amplitude Vppd is not positive"
+        }
+        lappend readings [list [expr {int(round($code))}] $amplitude]
+    }
+    if {[llength $readings] != $reading_count} {
+        error "$path holds [llength $readings] readings, not $reading_count"
+    }
+    return $readings
+}
+
+# ------------------------------------------------------------------------------
+# Swing law
+# ------------------------------------------------------------------------------
+
+proc code_swing {code} {
+    global swing_base_v swing_span_v top_code
+    return [expr {$swing_base_v + $code * $swing_span_v / $top_code}]
+}
+
+proc reading_error_pct {reading} {
+    lassign $reading code amplitude
+    return [expr {([code_swing $code] - $amplitude) / $amplitude * 100.0}]
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+if {[info script] eq $::argv0} {
+    figures::main [info script] {
+        set folder [figures::run_folder $argv]
+        set readings [read_readings [figures::input_file $folder readings.dat]]
+        set errors [lmap reading $readings {reading_error_pct $reading}]
+        lassign $errors first second third
+        figures::print [list \
+            error_low_pct  [expr {max(abs($first), abs($third))}] \
+            error_high_pct [expr {abs($second)}] \
+            code_1         [lindex $readings 0 0] \
+            code_2         [lindex $readings 1 0] \
+            code_3         [lindex $readings 2 0]]
+        puts [format "reading errors: %+.2f %%, %+.2f %%, %+.2f %%" {*}$errors]
+    }
+}
