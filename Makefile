@@ -41,8 +41,15 @@ build/rtl/swing_seq.vvp: rtl/swing_seq.sv
 # Typical benches and their table
 # ------------------------------------------------------------------------------
 
+# Each bench runs once at typ without mismatch samples, three at a time.
 table: netlist
-	tclsh scripts/typical_table.tcl $(CONFIG) $(BENCHES)
+	@mkdir -p build/typ
+	@printf '%s\n' $(BENCHES) | xargs -P 3 -I{} sh -c \
+	  'signoff sim $(CONFIG) {} --corner typ --samples 0 > build/typ/{}.log 2>&1 || echo "{}: run failed, see build/typ/{}.log"'
+	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+	@echo "|---|---|---|---|---|---|---|---|"
+	@for b in $(BENCHES); do tail -n +3 build/signoff/dhowdriver.sim.$$b/spec/table.md 2>/dev/null \
+	  || echo "| $$b | no table |"; done
 
 # ------------------------------------------------------------------------------
 # Tests

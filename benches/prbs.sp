@@ -44,7 +44,7 @@ xmp  mp vcc modulator
 xmn  mn vcc modulator
 
 * ------------------------------------------------------------------------------
-* Four repetitions of the pattern
+* Three repetitions of the pattern, the first for settling
 * ------------------------------------------------------------------------------
 
 .control
@@ -53,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(outp) v(outn) v(inp) v(inn)
-tran 1p 18.2n 0 1p
+tran 1p 13.7n 0 2p
 linearize v(outp) v(outn)
 wrdata prbs.dat v(outp) v(outn)
 .endc

@@ -6,10 +6,11 @@
 .include spice/dhowdriver.spice
 .include benches/lib/fixture.spice
 
-* Input EMF per side for a given differential output swing. The gain is the
-* expected 250 MHz voltage gain; the readings are judged against the measured
-* output, so it only sets the step sizes.
-.param gain_est = 5.6
+* Differential EMF amplitude for a given output swing. The source halves it
+* into the 50 ohm terminations, and gain_est is the 250 MHz voltage gain from
+* the input pins (6.0 at typ). The readings are judged against the measured
+* output, so the estimate only has to land the swings near 0.5 and 1.0 Vppd.
+.param gain_est = 6.0
 .param emf_low  = {0.5 / gain_est}
 .param emf_high = {1.0 / gain_est}
 

@@ -27,8 +27,8 @@ vcclk cmp_clk 0 0
 vdrst det_rst 0 0
 
 * 50 ohm sources at vcc, ain is the EMF amplitude per side
-vsp emfp 0 dc {vdd} sin({vdd} {ain} {ftone} 0 0 0)
-vsn emfn 0 dc {vdd} sin({vdd} {ain} {ftone} 0 0 180)
+vsp emfp 0 dc {vdd} ac 0.5     sin({vdd} {ain} {ftone} 0 0 0)
+vsn emfn 0 dc {vdd} ac 0.5 180 sin({vdd} {ain} {ftone} 0 0 180)
 xsp emfp bp source_side
 xsn emfn bn source_side
 xbp bp inp 0 bump_pad
@@ -52,21 +52,26 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-let amp = 0.09
-let target = 1.0
-let pass = 0
-while pass < 4
-  alterparam ain = $&amp
+* small-signal gain from the differential EMF (1 V) to the output
+ac lin 1 2e9 2e9
+let gain = mag(v(outp) - v(outn))
+let amp = 1.0 / 4 / gain
+set ampval = $&amp
+
+* two transients, the second corrected for compression to 1.0 Vppd
+set passes = ( 1 2 )
+foreach pass $passes
+  alterparam ain = $ampval
   reset
-  tran 0.5p 5n 0 1p
+  tran 1p 3.5n 0 2p
   let vd = v(outp) - v(outn)
-  meas tran vpp pp vd from=3n to=5n
-  let amp = amp * target / vpp
-  let pass = pass + 1
+  meas tran vpp pp vd from=1.5n to=3.5n
+  let amp = $ampval * 1.0 / vpp
+  set ampval = $&amp
 end
 
 echo "out_vppd_set = $&vpp"
-echo "input_emf_vpp = $&amp"
+echo "input_emf_amplitude = $ampval"
 linearize v(outp) v(outn)
 wrdata thd.dat v(outp) v(outn)
 .endc

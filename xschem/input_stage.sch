@@ -176,3 +176,7 @@ C {sg13g2_pr/rppd.sym} 1300 1000 0 0 {name=RCM w=8.000u l=0.500u model=rppd body
 C {lab_pin.sym} 1300 970 0 1 {name=l91 lab=cm}
 C {lab_pin.sym} 1300 1030 0 1 {name=l92 lab=vcc}
 T {0.15 V common, holds s1 in limiting} 1260 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CCAS model=cap_cmim w=12.910u l=12.910u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=l93 lab=vcas1}
+C {lab_pin.sym} 0 1230 0 1 {name=l94 lab=vcc}
+T {cascode base bypass at the devices} -40 1250 0 0 0.2 0.2 {}

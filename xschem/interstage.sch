@@ -160,3 +160,7 @@ C {sg13g2_pr/rppd.sym} 260 1000 0 0 {name=RCM w=12.000u l=0.691u model=rppd body
 C {lab_pin.sym} 260 970 0 1 {name=l83 lab=cm}
 C {lab_pin.sym} 260 1030 0 1 {name=l84 lab=vcc}
 T {0.25 V common, holds s2 in limiting} 220 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1000 0 0 {name=CCAS model=cap_cmim w=12.910u l=12.910u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 970 0 1 {name=l85 lab=vcas2}
+C {lab_pin.sym} 520 1030 0 1 {name=l86 lab=vcc}
+T {cascode base bypass at the devices} 480 1050 0 0 0.2 0.2 {}

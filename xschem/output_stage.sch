@@ -15,13 +15,13 @@ C {iopin.sym} -300 -60 0 0 {name=p_ltn lab=ltn}
 C {ipin.sym} -300 -40 0 0 {name=p_vbn lab=vbn}
 C {ipin.sym} -300 -20 0 0 {name=p_vbt lab=vbt}
 C {ipin.sym} -300 0 0 0 {name=p_vcas3 lab=vcas3}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QEFp model=npn13G2 spiceprefix=X Nx=6}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QEFp model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=cef}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=s2p}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=efp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
-T {EF3, 6 mA drives both pairs} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 260 0 0 0 {name=RDp w=8.000u l=7.867u model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {EF3, 6 mA at 1.2 mA per Nx for a light s2} -40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 260 0 0 0 {name=RDp w=8.000u l=5.578u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -30 0 1 {name=l5 lab=efp}
 C {lab_pin.sym} 260 30 0 1 {name=l6 lab=b3p}
 T {EF3 emitter damping, 6 mA} 220 50 0 0 0.2 0.2 {}
@@ -111,13 +111,13 @@ C {sg13g2_pr/cap_cpara.sym} 260 600 0 0 {name=CKpb model=cparasitic C=3f spicepr
 C {lab_pin.sym} 260 570 0 1 {name=l55 lab=c3pb}
 C {lab_pin.sym} 260 630 0 1 {name=l56 lab=gnd}
 T {cascode emitter wiring} 220 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 520 600 0 0 {name=QEFn model=npn13G2 spiceprefix=X Nx=6}
+C {sg13g2_pr/npn13G2.sym} 520 600 0 0 {name=QEFn model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 540 570 0 1 {name=l57 lab=cef}
 C {lab_pin.sym} 500 600 0 0 {name=l58 lab=s2n}
 C {lab_pin.sym} 540 630 0 1 {name=l59 lab=efn}
 C {lab_pin.sym} 540 600 0 1 {name=l60 lab=gnd}
-T {EF3, 6 mA drives both pairs} 480 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 780 600 0 0 {name=RDn w=8.000u l=7.867u model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {EF3, 6 mA at 1.2 mA per Nx for a light s2} 480 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 780 600 0 0 {name=RDn w=8.000u l=5.578u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 570 0 1 {name=l61 lab=efn}
 C {lab_pin.sym} 780 630 0 1 {name=l62 lab=b3n}
 T {EF3 emitter damping, 6 mA} 740 650 0 0 0.2 0.2 {}
@@ -223,3 +223,7 @@ C {sg13g2_pr/cap_cmim.sym} 260 1400 0 0 {name=CCE model=cap_cmim w=25.820u l=25.
 C {lab_pin.sym} 260 1370 0 1 {name=l119 lab=cef}
 C {lab_pin.sym} 260 1430 0 1 {name=l120 lab=gnd}
 T {decouples the EF3 collectors} 220 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1400 0 0 {name=CCAS model=cap_cmim w=18.257u l=18.257u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1370 0 1 {name=l121 lab=vcas3}
+C {lab_pin.sym} 520 1430 0 1 {name=l122 lab=vcc}
+T {cascode base bypass at the devices} 480 1450 0 0 0.2 0.2 {}

@@ -24,8 +24,8 @@ C {lab_pin.sym} 20 30 0 0 {name=l12 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 20 0 0 0 {name=l13 sig_type=std_logic lab=gnd}
 T {single Nx=1: about 2 fF on the output, offset removed by the coupling} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RCp
-w=1e-6
-l=19.08e-6
+w=2e-6
+l=9.36e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -34,10 +34,10 @@ m=1
 }
 C {lab_pin.sym} 0 -180 0 0 {name=l14 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 0 -120 0 0 {name=l15 sig_type=std_logic lab=bcp}
-T {5 kohm at 50 uA keeps Vce under 1.3 V at the swing trough} 40 -170 0 0 0.2 0.2 {}
+T {1.25 kohm at 200 uA keeps Vce under 1.3 V at the swing trough} 40 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=MGp
 l=0.45u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -50,8 +50,8 @@ C {lab_pin.sym} 20 150 0 0 {name=l19 sig_type=std_logic lab=gnd}
 T {test-mode gate: no output current while vcc_det is off} 40 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MBp
 l=2u
-w=10u
-ng=5
+w=40u
+ng=20
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -60,7 +60,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l20 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 300 0 0 {name=l21 sig_type=std_logic lab=vbd}
 C {lab_pin.sym} 20 330 0 0 {name=l22 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 300 0 0 {name=l23 sig_type=std_logic lab=gnd}
-T {5 vbd units, 50 uA} 40 280 0 0 0.2 0.2 {}
+T {20 vbd units, 200 uA: slews bp down 100 mV/ns when vb and ap rise at power-up} 40 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CCp
 model=cap_cmim
 w=36e-6
@@ -73,7 +73,7 @@ C {lab_pin.sym} 200 30 0 0 {name=l25 sig_type=std_logic lab=ap}
 T {2 pF, 30 times the base load of the peak devices} 240 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -150 0 0 {name=RAp
 w=1e-6
-l=38.42e-6
+l=19.21e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -82,7 +82,7 @@ m=1
 }
 C {lab_pin.sym} 400 -180 0 0 {name=l26 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 400 -120 0 0 {name=l27 sig_type=std_logic lab=vb}
-T {10 kohm: 20 ns recovery, 8 MHz high-pass corner} 440 -170 0 0 0.2 0.2 {}
+T {5 kohm: 10 ns recovery, 16 MHz high-pass corner} 440 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 150 0 0 {name=QPp[15:0]
 model=npn13G2
 spiceprefix=X
@@ -112,8 +112,8 @@ C {lab_pin.sym} 1020 30 0 0 {name=l38 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1020 0 0 0 {name=l39 sig_type=std_logic lab=gnd}
 T {single Nx=1: about 2 fF on the output, offset removed by the coupling} 1040 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 -150 0 0 {name=RCn
-w=1e-6
-l=19.08e-6
+w=2e-6
+l=9.36e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -122,10 +122,10 @@ m=1
 }
 C {lab_pin.sym} 1000 -180 0 0 {name=l40 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1000 -120 0 0 {name=l41 sig_type=std_logic lab=bcn}
-T {5 kohm at 50 uA keeps Vce under 1.3 V at the swing trough} 1040 -170 0 0 0.2 0.2 {}
+T {1.25 kohm at 200 uA keeps Vce under 1.3 V at the swing trough} 1040 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 150 0 0 {name=MGn
 l=0.45u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -138,8 +138,8 @@ C {lab_pin.sym} 1020 150 0 0 {name=l45 sig_type=std_logic lab=gnd}
 T {test-mode gate: no output current while vcc_det is off} 1040 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=MBn
 l=2u
-w=10u
-ng=5
+w=40u
+ng=20
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1020 270 0 0 {name=l46 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 980 300 0 0 {name=l47 sig_type=std_logic lab=vbd}
 C {lab_pin.sym} 1020 330 0 0 {name=l48 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1020 300 0 0 {name=l49 sig_type=std_logic lab=gnd}
-T {5 vbd units, 50 uA} 1040 280 0 0 0.2 0.2 {}
+T {20 vbd units, 200 uA: slews bp down 100 mV/ns when vb and ap rise at power-up} 1040 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CCn
 model=cap_cmim
 w=36e-6
@@ -161,7 +161,7 @@ C {lab_pin.sym} 1200 30 0 0 {name=l51 sig_type=std_logic lab=an}
 T {2 pF, 30 times the base load of the peak devices} 1240 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -150 0 0 {name=RAn
 w=1e-6
-l=38.42e-6
+l=19.21e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -170,7 +170,7 @@ m=1
 }
 C {lab_pin.sym} 1400 -180 0 0 {name=l52 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1400 -120 0 0 {name=l53 sig_type=std_logic lab=vb}
-T {10 kohm: 20 ns recovery, 8 MHz high-pass corner} 1440 -170 0 0 0.2 0.2 {}
+T {5 kohm: 10 ns recovery, 16 MHz high-pass corner} 1440 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 150 0 0 {name=QPn[15:0]
 model=npn13G2
 spiceprefix=X
@@ -241,7 +241,7 @@ C {lab_pin.sym} 3020 0 0 0 {name=l77 sig_type=std_logic lab=gnd}
 T {16 instances at 3 times the current density: Vt ln 3 PTAT offset} 3040 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 -200 0 0 {name=RAR[2:0]
 w=1e-6
-l=38.42e-6
+l=19.21e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -319,8 +319,8 @@ C {lab_pin.sym} 3600 120 0 0 {name=l98 sig_type=std_logic lab=ar}
 C {lab_pin.sym} 3600 180 0 0 {name=l99 sig_type=std_logic lab=gnd}
 T {wire load replica bases} 3640 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4000 0 0 0 {name=RVB
-w=1e-6
-l=173.84e-6
+w=4e-6
+l=8.95e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -329,20 +329,19 @@ m=1
 }
 C {lab_pin.sym} 4000 -30 0 0 {name=l100 sig_type=std_logic lab=vcc_det}
 C {lab_pin.sym} 4000 30 0 0 {name=l101 sig_type=std_logic lab=vb}
-T {45 kohm at 10 uA: 0.45 V, ratio to iref} 4040 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4000 200 0 0 {name=MVB
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
+T {0.58 kohm over 3.7 kohm: vb near vcc_det - 0.45 V, 0.5 kohm source so it settles within 10 ns of power-up} 4040 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4000 200 0 0 {name=RVG
+w=4e-6
+l=56.7e-6
+model=rppd
+body=gnd
 spiceprefix=X
+b=0
+m=1
 }
-C {lab_pin.sym} 4020 170 0 0 {name=l102 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 3980 200 0 0 {name=l103 sig_type=std_logic lab=vbd}
-C {lab_pin.sym} 4020 230 0 0 {name=l104 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 4020 200 0 0 {name=l105 sig_type=std_logic lab=gnd}
-T {one vbd unit, 10 uA} 4040 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4000 170 0 0 {name=l102 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 4000 230 0 0 {name=l104 sig_type=std_logic lab=gnd}
+T {lower leg of the vb divider} 4040 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 0 0 0 {name=CVB
 model=cap_cmim
 w=26e-6
