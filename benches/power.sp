@@ -45,6 +45,8 @@ option numdgt=8
 save all @q.xdut.xcore.xout.xqtpa.qnpn13g2[ic] @q.xdut.xcore.xout.xqsefp.qnpn13g2[ic]
 + @q.xdut.xcore.xinter.xqstp.qnpn13g2[ic] @q.xdut.xcore.xinter.xqsefp.qnpn13g2[ic]
 + @q.xdut.xcore.xinput.xqstp.qnpn13g2[ic] @q.xdut.xcore.xinput.xqsefp.qnpn13g2[ic]
++ @n.xdut.xcore.xdet.xswitch.xmsw.nsg13_hv_pmos[ids]
++ @q.xdut.xcore.xdet.xpeak.xqbp.qnpn13g2[ic] @q.xdut.xcore.xdet.xpeak.xqbn.qnpn13g2[ic]
 tran 10p 40n 0 10p
 let pvcc  = -v(vcc) * i(vcc)
 let pcore = -v(vdd_core) * i(vcore)
@@ -68,5 +70,12 @@ echo "branch inter tail    $&i_inter mA, plan 6"
 echo "branch EF2 side      $&i_ef2 mA, plan 4"
 echo "branch input tail    $&i_input mA, plan 3"
 echo "branch EF1 side      $&i_ef1 mA, plan 3"
+
+* detector draw from vcc with test mode off: switch and input buffers
+let i_switch = abs(@n.xdut.xcore.xdet.xswitch.xmsw.nsg13_hv_pmos[ids][length(time)-1])
+let i_buffer = abs(@q.xdut.xcore.xdet.xpeak.xqbp.qnpn13g2[ic][length(time)-1])
++ + abs(@q.xdut.xcore.xdet.xpeak.xqbn.qnpn13g2[ic][length(time)-1])
+let i_detector = (i_switch + i_buffer) * 1e6
+echo "detector_off_ua = $&i_detector"
 .endc
 .end

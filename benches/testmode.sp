@@ -37,7 +37,7 @@ xmodn   modn vcc modulator
 * tester: 100 MHz clock, rising edges at 5 ns + k 10 ns, start sampled at 55, 255, 455 ns
 vclk    clk     0 pulse 0 {vdd_core} 4.975n 50p 50p 4.95n 10n
 vrst    rst_n   0 pwl 0 0 3n 0 3.05n {vdd_core}
-ven     en      0 {vdd_core}
+ven     en      0 pwl 0 0 1n 0 1.05n {vdd_core}
 vtest   test_en 0 pwl 0 0 10n 0 10.05n {vdd_core}
 vstart  start   0 pwl 0 0 51n 0 51.05n {vdd_core} 59n {vdd_core} 59.05n 0
 + 251n 0 251.05n {vdd_core} 259n {vdd_core} 259.05n 0

@@ -49,12 +49,134 @@ alone give 9 ohm, and ngspice crashed on it without a message. Low values are
 now drawn wide enough to keep at least 1 um of body (rsil) or 0.5 um (rppd).
 Run: op of the chain.
 
-2 Benches
+1.5 Common-mode stability margin through the cascode bases
+----------------------------------------------------------
+
+With the bias block in place, the least common-mode mu fell to 1.014 at
+63 GHz (fast_hot, -20 C), where the ideal bias lines of the first runs had
+given 1.06. The cascode bases saw the bias block's 20 ohm damping resistor in
+series with its 2 pF decoupling, which is inductive-looking at 60 GHz from the
+cascode collectors. A local cap_cmim from each vcas line to vcc at the cascodes
+(0.25 pF in the first two stages, 0.5 pF in the output stage) raised the
+least mu to 1.066 there. Run: sparam at fast_hot.
+
+1.6 Resistor current density
+----------------------------
+
+The first loads and degeneration resistors were rsil of 1 to 2 um width,
+carrying up to 3 mA/um, and the kit model warned of its current limit. The
+process specification limits rppd to 1.2 mA/um and rsil by its contacts
+(0.3 mA each). The loads, degeneration and sink resistors are now rppd at
+1 mA/um or less, which also keeps the gain's temperature drift to the HBTs'
+own, and rsil remains only in the terminations and the EF damping resistors.
+Run: sparam at typ, 85 C.
+
+2 Bias and start-up
+===================
+
+2.1 Slow settling
+-----------------
+
+The first mirror ran at 100 uA into about 8 pF of pMOS gate and settled in
+about 120 ns. It now runs at 1 mA with 20u/1u units and settles in 7 ns after
+en rises. Run: startup at typ.
+
+2.2 Replica Early effect
+------------------------
+
+The vbt replica read 2.3 % high, because its Vce (1.12 V) differed from that
+of the output tails. Collector resistors of 820 ohm now give the replicas a
+0.9 V Vce. Run: bias_load block bench.
+
+2.3 Helper and power-down transistors near 1.5 V
+------------------------------------------------
+
+The iref beta helper reached 1.56 V collector-emitter at fast_hot, so its
+collector resistor went from 18 kohm to 21.5 kohm. During turn-off at
+fast_hot two switch transistors passed through about 2.4 V, and their
+avalanche base current held the mirror on (2.39 mA in power-down). Thick-oxide
+nMOS clamps on vx, vbn and vbt now hold every line off. Run: startup at
+fast_hot.
+
+2.4 Operating point of the whole block
+--------------------------------------
+
+After the detector and the output stage changed, the operating point of the
+whole core at typical failed: gmin and source stepping both failed, and a
+self-heating node received NaN. `rshunt=1e12` in the simulation options (1 pA
+per volt on every node) restores convergence at every corner without a visible
+effect on any figure. The test-mode bench also enables the driver 1 ns into
+the transient, as the power bench does, so that its operating point is taken
+with the bias off. Run: sparam and testmode at typ.
+
+3 Test detector
+===============
+
+3.1 Output loading
+------------------
+
+Direct coupling of the 16-instance peak devices onto the outputs would have
+added about 70 fF to each output. Each output now drives one Nx = 1 emitter
+follower, and the coupling capacitor follows it. Run: det_law block bench.
+
+3.2 Mirror mismatch in the thresholds
+-------------------------------------
+
+A single vbd unit has about 1.6 % current sigma, which scales every threshold.
+The ladder sink is built from large-area devices (8u/8u). Run: det_law block
+bench.
+
+3.3 No headroom for a pMOS comparator input
+-------------------------------------------
+
+Inputs near vcc - 1.2 V leave no tail headroom for a pMOS pair at 3.135 V. The
+comparator input is an nMOS pair. Run: det_read block bench.
+
+3.4 Slow detector bias
+----------------------
+
+The bias node of the peak devices was fed through 45 kohm into about 10 pF,
+so det_pk and det_ref were still rising during the first reading and the
+comparator's input pair was off, which gave code 31. A resistor divider from
+vcc_det with about 0.5 kohm source resistance now sets it, and the coupling
+resistors are 5 kohm. The input buffers' sinks were raised from 50 to 200 uA,
+because the coupling capacitor cut them off at power-up. Run: det_read block
+bench.
+
+4 Logic
+=======
+
+4.1 Unknown test in Icarus
+--------------------------
+
+Icarus 13 returned true for `$isunknown` on a concatenation of known values.
+The bench tests each output with a reduction XOR compared against 1'bx
+instead. Run: tests/swing_seq.test.
+
+5 Benches
 =========
 
-2.1 ngspice crash in an S-parameter measure
+5.1 ngspice crash in an S-parameter measure
 -------------------------------------------
 
 ngspice 45 crashed without a message on `meas sp ... when` against a vector
 threshold after an .sp analysis. The S-parameter figures are taken by
 scripts/sparam_figures.tcl from the written data instead of by `meas`.
+
+5.2 Co-simulation cannot be reset
+---------------------------------
+
+An Icarus co-simulation through d_cosim runs once per ngspice session. A second
+analysis, or an alterparam and reset loop, prints "This VVP simulation has
+already run and can not be reused" and leaves the sequencer dead, and the
+S-parameter loop hung. Benches whose logic is idle use the analog core without
+the sequencer, and every bench of the whole block runs exactly one analysis.
+
+5.3 Long transients
+-------------------
+
+A THD run of four 5 ns transients at a 1 ps step took more than 7 CPU minutes
+on the whole core, most of it in the powered-off detector's MOS devices. The
+input is now set from a 2 GHz AC gain and corrected once, with a 2 ps step,
+and the PRBS record is three pattern repetitions at a 2 ps step. Run: thd and
+prbs at typ.

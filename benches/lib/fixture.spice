@@ -33,3 +33,9 @@ xrref  top   sense gnd rppd w=0.5u l=23.13u m=1 b=0
 vsense sense gnd 0
 fcopy  vcc   iref  vsense 1
 .ends iref_reference
+
+* wafer-sort probe card, one side: 50 ohm to vcc at the pad
+.subckt probe_load pad vcc gnd
+cpad  pad gnd 50f
+rterm pad vcc 50
+.ends probe_load
