@@ -44,6 +44,10 @@ vstart  start   0 pwl 0 0 51n 0 51.05n {vdd_core} 59n {vdd_core} 59.05n 0
 xdut vcc vdd_core 0 inp inn outp outn iref en test_en clk rst_n start
 + code4 code3 code2 code1 code0 done dhowdriver
 
+* A relative tolerance of 1e-3 reads the same codes and amplitudes as 1e-4
+* at typical and keeps the run near 5 CPU minutes.
+.option reltol=1e-3
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd_core)

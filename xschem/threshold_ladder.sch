@@ -21,7 +21,7 @@ C {ipin.sym} -600 -410 0 0 {name=p14 lab=bb0}
 C {ipin.sym} -600 -380 0 0 {name=p15 lab=vbd}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R0
 w=2e-6
-l=32.39e-6
+l=33.70e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -30,7 +30,7 @@ m=1
 }
 C {lab_pin.sym} 0 -30 0 0 {name=l16 sig_type=std_logic lab=det_pk}
 C {lab_pin.sym} 0 30 0 0 {name=l17 sig_type=std_logic lab=t0}
-T {fixed part of every threshold, 4.23 kohm at 20.7 uA, fitted to the detector law} 40 -20 0 0 0.2 0.2 {}
+T {fixed part of every threshold, 4.40 kohm at 20.7 uA, fitted to the detector law} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=CF
 model=cap_cmim
 w=26e-6
