@@ -7,6 +7,10 @@
 .include spice/dhowdriver.spice
 .include benches/lib/fixture.spice
 
+* sequencer image for the co-simulation
+.model seq_logic d_cosim simulation="ivlng" delay=100e-12
++ sim_args=["$ROOT/build/rtl/swing_seq.vvp"]
+
 vcc   vcc      0 {vdd}
 vcore vdd_core 0 {vdd_core}
 xref  vcc iref 0 iref_reference

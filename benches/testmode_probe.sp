@@ -6,6 +6,10 @@
 .include spice/dhowdriver.spice
 .include benches/lib/fixture.spice
 
+* sequencer image for the co-simulation
+.model seq_logic d_cosim simulation="ivlng" delay=100e-12
++ sim_args=["$ROOT/build/rtl/swing_seq.vvp"]
+
 * Differential EMF amplitude for a given output swing. The source halves it
 * into the 50 ohm terminations, and gain_est is the 250 MHz voltage gain from
 * the input pins (6.0 at typ). The readings are judged against the measured
@@ -35,7 +39,7 @@ xproben outn vcc 0 probe_load
 * tester: 100 MHz clock, rising edges at 5 ns + k 10 ns, start sampled at 55, 255, 455 ns
 vclk    clk     0 pulse 0 {vdd_core} 4.975n 50p 50p 4.95n 10n
 vrst    rst_n   0 pwl 0 0 3n 0 3.05n {vdd_core}
-ven     en      0 pwl 0 0 1n 0 1.05n {vdd_core}
+ven     en      0 {vdd_core}
 vtest   test_en 0 pwl 0 0 10n 0 10.05n {vdd_core}
 vstart  start   0 pwl 0 0 51n 0 51.05n {vdd_core} 59n {vdd_core} 59.05n 0
 + 251n 0 251.05n {vdd_core} 259n {vdd_core} 259.05n 0

@@ -100,8 +100,8 @@ rise first.
 =================
 
 The table gives the specification's limits and the figures of the typical
-corner (tt, 3.3 V, 27 C), from one `signoff sim` run of each bench on the
-schematic. S-parameter rows are the worst of -20, 27 and 85 C.
+corner (tt, 3.3 V, 27 C), from the whole sign-off run of the configuration on
+the schematic. S-parameter rows are the worst of -20, 27 and 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ schematic. S-parameter rows are the worst of -20, 27 and 85 C.
      - sparam
    * - -3 dB bandwidth
      - at least 20 GHz (30 GHz stretch)
-     - 33.6 GHz
+     - 33.5 GHz
      - sparam
    * - Peaking
      - at most 2 dB
@@ -128,11 +128,11 @@ schematic. S-parameter rows are the worst of -20, 27 and 85 C.
      - sparam
    * - Sdd22, 0.1 to 14 GHz
      - at most -10 dB
-     - -21.4 dB
+     - -21.3 dB
      - sparam
    * - Rollett mu, 0.1 to 100 GHz, reactances varied by 20 %
      - above 1
-     - 1.07
+     - 1.08
      - sparam
    * - THD, harmonics 2 to 6, 1.0 Vppd at 2 GHz
      - at most 3 %
@@ -140,7 +140,7 @@ schematic. S-parameter rows are the worst of -20, 27 and 85 C.
      - thd
    * - Largest HBT collector-emitter voltage, 3.465 V, full swing
      - at most 1.5 V
-     - 1.35 V
+     - 1.36 V
      - fullswing
    * - Supply power, test mode off
      - at most 500 mW
@@ -152,12 +152,20 @@ schematic. S-parameter rows are the worst of -20, 27 and 85 C.
      - prbs
    * - Bias settling after vcc or en
      - at most 200 ns
-     - 21.5 ns
+     - 21.4 ns
      - startup
    * - vcc current in power-down
      - at most 100 uA
-     - 2.6 uA
+     - 1.2 uA
      - startup
+   * - Swing reading at 0.5 Vppd, 250 MHz
+     - within 10 %
+     - 5.2 %
+     - testmode
+   * - Swing reading at 1.0 Vppd, 250 MHz
+     - within 10 %
+     - 0.6 %
+     - testmode
 
 The corner and mismatch figures are those of the last whole sign-off run,
 which the continuous integration prints, and the open items stand on the

@@ -114,7 +114,8 @@ signoff/dhowdriver.toml; a figure marked *pending* is on signoff/pending.
      - serious
      - The probe card terminates outp and outn with 50 ohm each to vcc
        (datasheet, Section 2), and test mode is also run with that probe load.
-     - testmode_probe at typical (own row), pending until run
+     - testmode_probe at typical (own rows swing_reading_probe_low and
+       swing_reading_probe_high)
    * - R2-2
      - One network cannot judge both loaded bandwidth and output return loss:
        without the electrode the output pole looks higher, with it Sdd22 sees

@@ -143,6 +143,27 @@ resistors are 5 kohm. The input buffers' sinks were raised from 50 to 200 uA,
 because the coupling capacitor cut them off at power-up. Run: det_read block
 bench.
 
+3.5 Readings three codes high
+-----------------------------
+
+Once the detector settled, the whole block read codes 8, 24 and 8 for 0.498,
+0.969 and 0.498 Vppd, which is 19 % and 12 % high. The detector gave
+101.8 mV and 208.3 mV (det_pk less det_ref) at these swings, a slope of
+213 mV/V with an offset of -4.7 mV, against which the ladder's fixed part was
+about 20 mV low. The fixed resistor R0 was refitted to this law in two steps,
+from 3.27 to 4.23 kohm (codes 6, 22, 6) and then to 4.40 kohm (codes 4, 20, 4,
+errors -5.2 % and +0.6 %). The second step moved the codes by two where one
+was expected, so the ladder's settling between trials still shapes the
+thresholds. Run: testmode at typ, each step a whole-block run.
+
+With eight mismatch samples at typical, the 0.5 Vppd reading spread over codes
+4, 6 and 7 (no sample read 5), and two samples read 10.37 % and 10.10 % high,
+so the row swing_reading_low_mismatch is still missed and stands on the
+pending list. Only codes 4 to 6 lie within 10 % of 0.5 Vppd, so the spread
+itself must shrink (comparator auto-zero or larger matched devices), and the
+missing code 5 points at the comparator or the ladder between trials. Run:
+the whole sign-off run of the configuration, testmode with samples.
+
 4 Logic
 =======
 

@@ -18,27 +18,34 @@ tester as a 5-bit code. It is delivered as a hard block.
 
 ## Results
 
-The figures below are from `make` (one `signoff sim` run of each bench at the
-typical corner, tt, 3.3 V, 27 C, without mismatch samples), all on the
-schematic. The S-parameter rows also run at -20 and 85 C, and the worst of the
-three is given. No block has been drawn yet, so nothing here comes from an
-extracted layout, and the corner, mismatch and test-mode figures are on the
-pending list (signoff/pending) until a whole sign-off run has held them.
+The figures below come from the whole sign-off run of this revision
+(`signoff run signoff/dhowdriver.toml`), all on the schematic, because no block
+has been drawn yet. Typical is tt, 3.3 V, 27 C; the worst case is taken over
+the typical, slow_cold (ss, wcs, 3.135 V, -20 C) and fast_hot (ff, bcs,
+3.465 V, 85 C) corners, with the S-parameter rows also at -20, 27 and 85 C on
+each corner. Rows not yet met or not yet built stand in signoff/pending.
 
-| Figure | Limit | Typical | Source | Run |
+| Figure | Limit | Typical | Worst case | Where |
 |---|---|---|---|---|
-| Sdd21 at 1 GHz | at least 12 dB | 15.3 dB | schematic | sparam, typ, 85 C |
-| -3 dB bandwidth | at least 20 GHz | 32.1 GHz | schematic | sparam, typ, 85 C |
-| Peaking | at most 2 dB | 0 dB | schematic | sparam, typ |
-| Sdd11, 0.1 to 14 GHz | at most -10 dB | -19.7 dB | schematic | sparam, typ, -20 C |
-| Sdd22, 0.1 to 14 GHz | at most -10 dB | -21.4 dB | schematic | sparam, typ, 85 C |
-| Rollett mu, 0.1 to 100 GHz | above 1 | 1.07 | schematic | sparam, typ, -20 C |
-| THD at 1.0 Vppd, 2 GHz | at most 3 % | 1.05 % | schematic | thd, typ |
-| Largest HBT Vce at 3.465 V | at most 1.5 V | 1.35 V | schematic | fullswing, typ, -20 C |
-| Supply power, test mode off | at most 500 mW | 303 mW | schematic | power, typ |
-| PRBS7 eye height, 28 Gb/s | at least 0.5 V | 1.23 V | schematic | prbs, typ |
-| Bias settling | at most 200 ns | 21.5 ns | schematic | startup, typ |
-| Swing reading, 0.5 and 1.0 Vppd | within 10 % | pending | schematic | testmode |
+| Sdd21 at 1 GHz | at least 12 dB | 15.3 dB | 14.3 dB | slow_cold, 85 C |
+| -3 dB bandwidth | at least 20 GHz | 33.5 GHz | 25.9 GHz | slow_cold, 85 C |
+| Peaking | at most 2 dB | 0 dB | 0 dB | every corner |
+| Sdd11, 0.1 to 14 GHz | at most -10 dB | -19.6 dB | -15.7 dB | fast_hot, -20 C |
+| Sdd22, 0.1 to 14 GHz | at most -10 dB | -21.3 dB | -17.4 dB | slow_cold, 85 C |
+| Rollett mu, 0.1 to 100 GHz | above 1 | 1.08 | 1.07 | fast_hot, -20 C |
+| THD at 1.0 Vppd, 2 GHz | at most 3 % | 1.05 % | 2.46 % | typ, mismatch sample 7 |
+| Largest HBT Vce, 3.465 V, full swing | at most 1.5 V | 1.36 V | 1.38 V | fast_hot, 85 C |
+| Supply power, test mode off | at most 500 mW | 303 mW | | typical only |
+| PRBS7 eye height, 28 Gb/s, 0.25 Vppd in | at least 0.5 V | 1.23 V | 1.10 V | slow_cold |
+| Bias settling | at most 200 ns | 21.4 ns | 24.6 ns | slow_cold |
+| Power-down vcc current | at most 100 uA | 1.2 uA | 1.3 uA | fast_hot |
+| Swing reading at 0.5 Vppd | within 10 % | 5.2 % | 10.4 % (missed) | typ, mismatch sample 5 |
+| Swing reading at 1.0 Vppd | within 10 % | 0.6 % | 9.3 % | typ, mismatch sample 5 |
+| Swing reading, probe-card load | within 10 % | 5.2 %, 0.6 % | | typical only |
+
+The stretch bandwidth of 30 GHz is met at typical and fast_hot but not at
+slow_cold and 85 C (25.9 GHz). The model, the drawn output stage and the
+sequencer's flow are not built yet.
 
 ## Set-up and use
 
