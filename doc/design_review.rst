@@ -36,7 +36,7 @@ signoff/dhowdriver.toml; a figure marked *pending* is on signoff/pending.
      - serious
      - Separate base line vbt for the output tails (0.1 V emitter drop).
      - power.supply_mw with branch currents printed beside their plan; thd at
-       slow_cold; planted fault output_tails_on_vbn
+       slow_cold; planted fault output_tails_on_vbn, caught by thd
    * - DR-3
      - EF current sources outside their window (1.55 V under EF1 at fast and
        hot, 0.385 V under EF3 at slow and cold).
