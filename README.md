@@ -2,10 +2,11 @@
 
 dhowdriver is a linear differential modulator driver for the transmit lane of a
 coherent optical link, built in IHP SG13G2 with npn13G2 HBTs on a 3.3 V supply.
-It drives a 100 ohm differential modulator with 15 dB of gain over more than
-30 GHz, and carries a test mode in which an on-chip peak detector and a
-successive-approximation sequencer report the output swing to a wafer-sort
-tester as a 5-bit code. It is delivered as a hard block.
+It drives a 100 ohm differential modulator with 15 dB of gain and a bandwidth
+of 33 GHz at typical (26 GHz at the slow corner and 85 C). A test mode, in
+which an on-chip peak detector and a successive-approximation sequencer report
+the output swing as a 5-bit code, serves the wafer-sort tester. It is
+delivered as a hard block.
 
 ```
  inp,inn ─ rsil 50R to vcc ─ EF1 ─ cascode pair (RE) ─ s1 ─ EF2 ─ cascode pair ─ s2
