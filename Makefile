@@ -14,7 +14,11 @@ CELLS     := input_stage interstage output_stage bias level_up det_switch \
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 BENCHES   := sparam thd fullswing power prbs startup testmode testmode_probe
 
-.PHONY: all netlist table check clean
+.PHONY: all build netlist table check clean
+
+# Each fragment in mk/ adds its own targets, and its build products to BUILD.
+BUILD     := netlist
+-include mk/*.mk
 
 all: table
 
@@ -23,6 +27,9 @@ all: table
 # ------------------------------------------------------------------------------
 
 netlist: $(NETLISTS) build/rtl/swing_seq.vvp
+
+# every view that the sign-off reads
+build: $(BUILD)
 
 # xschem writes an empty netlist rather than failing, so the result is checked.
 build/xschem/%.spice: xschem/%.sch
@@ -42,7 +49,7 @@ build/rtl/swing_seq.vvp: rtl/swing_seq.sv
 # ------------------------------------------------------------------------------
 
 # Each bench runs once at typ without mismatch samples, three at a time.
-table: netlist
+table: build
 	@mkdir -p build/typ
 	@printf '%s\n' $(BENCHES) | xargs -P 3 -I{} sh -c \
 	  'signoff sim $(CONFIG) {} --corner typ --samples 0 > build/typ/{}.log 2>&1 || echo "{}: run failed, see build/typ/{}.log"'
@@ -55,7 +62,7 @@ table: netlist
 # Tests
 # ------------------------------------------------------------------------------
 
-check: netlist
+check: build
 	tclsh tests/all.tcl
 
 clean:
