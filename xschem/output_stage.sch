@@ -21,11 +21,11 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=s2p}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=efp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
 T {EF3, 6 mA at 1.2 mA per Nx for a light s2} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 260 0 0 0 {name=RDp w=8.000u l=5.578u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 260 0 0 0 {name=RDp w=8.000u l=5.58u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -30 0 1 {name=l5 lab=efp}
 C {lab_pin.sym} 260 30 0 1 {name=l6 lab=b3p}
 T {EF3 emitter damping, 6 mA} 220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RCp w=6.000u l=2.433u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RCp w=6.000u l=2.435u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 1 {name=l7 lab=b3p}
 C {lab_pin.sym} 520 30 0 1 {name=l8 lab=scp}
 T {absorbs 0.7 V of the EF3 sink drop} 480 50 0 0 0.2 0.2 {}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 760 0 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 800 30 0 1 {name=l11 lab=eSEFp}
 C {lab_pin.sym} 800 0 0 1 {name=l12 lab=gnd}
 T {EF3 sink, 6 mA from vbn} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RSEFp w=6.000u l=0.886u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RSEFp w=6.000u l=0.885u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -30 0 1 {name=l13 lab=eSEFp}
 C {lab_pin.sym} 1040 30 0 1 {name=l14 lab=gnd}
 T {50 ohm, 0.3 V at 6 mA} 1000 50 0 0 0.2 0.2 {}
@@ -83,45 +83,21 @@ C {lab_pin.sym} -20 400 0 0 {name=l40 lab=vcas3}
 C {lab_pin.sym} 20 430 0 1 {name=l41 lab=c3pb}
 C {lab_pin.sym} 20 400 0 1 {name=l42 lab=gnd}
 T {cascode, crossed to outn for a non-inverting chain} -40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=RBTp w=20.000u l=3.578u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=RBTp w=20.000u l=3.58u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 370 0 1 {name=l43 lab=outp}
 C {lab_pin.sym} 260 430 0 1 {name=l44 lab=ltp}
 T {50 ohm back-termination, 10 mA} 220 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 400 0 0 {name=CWp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 520 370 0 1 {name=l45 lab=outp}
-C {lab_pin.sym} 520 430 0 1 {name=l46 lab=gnd}
-T {output wiring to pad} 480 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 400 0 0 {name=CBp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 780 370 0 1 {name=l47 lab=b3p}
-C {lab_pin.sym} 780 430 0 1 {name=l48 lab=gnd}
-T {b3 wiring to four bases} 740 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 400 0 0 {name=CEpa model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1040 370 0 1 {name=l49 lab=e3pa}
-C {lab_pin.sym} 1040 430 0 1 {name=l50 lab=gnd}
-T {pair emitter wiring} 1000 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 400 0 0 {name=CKpa model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1300 370 0 1 {name=l51 lab=c3pa}
-C {lab_pin.sym} 1300 430 0 1 {name=l52 lab=gnd}
-T {cascode emitter wiring} 1260 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CEpb model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 0 570 0 1 {name=l53 lab=e3pb}
-C {lab_pin.sym} 0 630 0 1 {name=l54 lab=gnd}
-T {pair emitter wiring} -40 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 600 0 0 {name=CKpb model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 260 570 0 1 {name=l55 lab=c3pb}
-C {lab_pin.sym} 260 630 0 1 {name=l56 lab=gnd}
-T {cascode emitter wiring} 220 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 600 0 0 {name=QEFn model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 540 570 0 1 {name=l57 lab=cef}
 C {lab_pin.sym} 500 600 0 0 {name=l58 lab=s2n}
 C {lab_pin.sym} 540 630 0 1 {name=l59 lab=efn}
 C {lab_pin.sym} 540 600 0 1 {name=l60 lab=gnd}
 T {EF3, 6 mA at 1.2 mA per Nx for a light s2} 480 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 780 600 0 0 {name=RDn w=8.000u l=5.578u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 780 600 0 0 {name=RDn w=8.000u l=5.58u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 570 0 1 {name=l61 lab=efn}
 C {lab_pin.sym} 780 630 0 1 {name=l62 lab=b3n}
 T {EF3 emitter damping, 6 mA} 740 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 600 0 0 {name=RCn w=6.000u l=2.433u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 600 0 0 {name=RCn w=6.000u l=2.435u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 570 0 1 {name=l63 lab=b3n}
 C {lab_pin.sym} 1040 630 0 1 {name=l64 lab=scn}
 T {absorbs 0.7 V of the EF3 sink drop} 1000 650 0 0 0.2 0.2 {}
@@ -131,7 +107,7 @@ C {lab_pin.sym} 1280 600 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 1320 630 0 1 {name=l67 lab=eSEFn}
 C {lab_pin.sym} 1320 600 0 1 {name=l68 lab=gnd}
 T {EF3 sink, 6 mA from vbn} 1260 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RSEFn w=6.000u l=0.886u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RSEFn w=6.000u l=0.885u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l69 lab=eSEFn}
 C {lab_pin.sym} 0 830 0 1 {name=l70 lab=gnd}
 T {50 ohm, 0.3 V at 6 mA} -40 850 0 0 0.2 0.2 {}
@@ -179,34 +155,10 @@ C {lab_pin.sym} 500 1000 0 0 {name=l96 lab=vcas3}
 C {lab_pin.sym} 540 1030 0 1 {name=l97 lab=c3nb}
 C {lab_pin.sym} 540 1000 0 1 {name=l98 lab=gnd}
 T {cascode, crossed to outp for a non-inverting chain} 480 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 1000 0 0 {name=RBTn w=20.000u l=3.578u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 1000 0 0 {name=RBTn w=20.000u l=3.58u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 970 0 1 {name=l99 lab=outn}
 C {lab_pin.sym} 780 1030 0 1 {name=l100 lab=ltn}
 T {50 ohm back-termination, 10 mA} 740 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 1000 0 0 {name=CWn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1040 970 0 1 {name=l101 lab=outn}
-C {lab_pin.sym} 1040 1030 0 1 {name=l102 lab=gnd}
-T {output wiring to pad} 1000 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 1000 0 0 {name=CBn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 970 0 1 {name=l103 lab=b3n}
-C {lab_pin.sym} 1300 1030 0 1 {name=l104 lab=gnd}
-T {b3 wiring to four bases} 1260 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CEna model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l105 lab=e3na}
-C {lab_pin.sym} 0 1230 0 1 {name=l106 lab=gnd}
-T {pair emitter wiring} -40 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1200 0 0 {name=CKna model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 260 1170 0 1 {name=l107 lab=c3na}
-C {lab_pin.sym} 260 1230 0 1 {name=l108 lab=gnd}
-T {cascode emitter wiring} 220 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1200 0 0 {name=CEnb model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 520 1170 0 1 {name=l109 lab=e3nb}
-C {lab_pin.sym} 520 1230 0 1 {name=l110 lab=gnd}
-T {pair emitter wiring} 480 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 1200 0 0 {name=CKnb model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 780 1170 0 1 {name=l111 lab=c3nb}
-C {lab_pin.sym} 780 1230 0 1 {name=l112 lab=gnd}
-T {cascode emitter wiring} 740 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 1200 0 0 {name=REa w=8.000u l=0.685u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1170 0 1 {name=l113 lab=e3pa}
 C {lab_pin.sym} 1040 1230 0 1 {name=l114 lab=e3na}
@@ -223,7 +175,7 @@ C {sg13g2_pr/cap_cmim.sym} 260 1400 0 0 {name=CCE model=cap_cmim w=25.820u l=25.
 C {lab_pin.sym} 260 1370 0 1 {name=l119 lab=cef}
 C {lab_pin.sym} 260 1430 0 1 {name=l120 lab=gnd}
 T {decouples the EF3 collectors} 220 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1400 0 0 {name=CCAS model=cap_cmim w=18.257u l=18.257u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 1400 0 0 {name=CCAS model=cap_cmim w=18.255u l=18.255u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1370 0 1 {name=l121 lab=vcas3}
 C {lab_pin.sym} 520 1430 0 1 {name=l122 lab=vcc}
 T {cascode base bypass at the devices} 480 1450 0 0 0.2 0.2 {}
