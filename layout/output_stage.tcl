@@ -244,7 +244,9 @@ set quadrants {
 foreach {hx hy pair side} $quadrants {
   set other [expr {$side eq "p" ? "n" : "p"}]
 
-  # crossing nets: the p side's on the lower metal, the n side's above it
+  # The crossing nets swap layers at the crossing only: b3 arrives on Metal5
+  # from both sides and crosses on Metal4 (p) and Metal5 (n), the outputs
+  # cross on TopMetal1 (outn) and TopMetal2 (outp).
   set b3top  [expr {$side eq "p" ? 4 : 5}]
   set outtop [expr {$side eq "p" ? 6 : 7}]
 
@@ -295,7 +297,7 @@ foreach {hx hy pair side} $quadrants {
   # pair base to the b3 crossing in the gap
   set yb [npn_base $size(pair) $ox $oyP 1 [expr {$ob3 + 0.6}]]
   set yb3 $yb
-  stack [expr {$ob3 - 0.6}] [expr {$yb - 0.6}] [expr {$ob3 + 0.6}] [expr {$yb + 0.6}] 1 $b3top
+  stack [expr {$ob3 - 0.6}] [expr {$yb - 0.6}] [expr {$ob3 + 0.6}] [expr {$yb + 0.6}] 1 5
   q [lindex $metal $b3top] [expr {$ob3 - 0.6}] -0.6 [expr {$ob3 + 0.6}] [expr {$yb + 0.6}]
   q [lindex $metal $b3top] [expr {$ob3 - 0.6}] -0.6 [expr {-$ob3 + 0.6}] 0.6
 
@@ -332,7 +334,6 @@ foreach {hx side} {1 p -1 n} {
   set hy 1
   set out    [expr {$side eq "p" ? "outn" : "outp"}]
   set lt     [expr {$side eq "p" ? "ltn" : "ltp"}]
-  set b3top  [expr {$side eq "p" ? 4 : 5}]
   set outtop [expr {$side eq "p" ? 6 : 7}]
 
   # back-termination: inner head to the output, outer head to lt
@@ -398,9 +399,9 @@ foreach {hx side} {1 p -1 n} {
   q m3 $ra $yb3a $rb $yb3b
   q m3 $rb $yb3a [expr {$xb3 + 0.5}] $yb3b
   q m3 $rb [expr {$yb3a - 0.4}] [expr {$xb3 + 0.5}] [expr {$yb3b + 0.4}]
-  stack [expr {$xb3 - 0.5}] [expr {$yb3a - 0.4}] [expr {$xb3 + 0.5}] [expr {$yb3b + 0.4}] 3 $b3top
-  q [lindex $metal $b3top] [expr {$xb3 - 0.5}] [expr {$yb3a - 0.4}] [expr {$xb3 + 0.5}] [expr {$yb3 + 0.6}]
-  q [lindex $metal $b3top] [expr {$xb3 - 0.5}] [expr {$yb3 - 0.6}] [expr {$ob3 - 0.6}] [expr {$yb3 + 0.6}]
+  stack [expr {$xb3 - 0.5}] [expr {$yb3a - 0.4}] [expr {$xb3 + 0.5}] [expr {$yb3b + 0.4}] 3 5
+  q m5 [expr {$xb3 - 0.5}] [expr {$yb3a - 0.4}] [expr {$xb3 + 0.5}] [expr {$yb3 + 0.6}]
+  q m5 [expr {$xb3 - 0.5}] [expr {$yb3 - 0.6}] [expr {$ob3 - 0.6}] [expr {$yb3 + 0.6}]
   set yef [expr {$oy + $l + 0.07}]
   contact_strap $da $yef $db [expr {$yef + 0.26}]
   set ytop [expr {$oy + $l + 0.53}]

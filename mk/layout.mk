@@ -2,10 +2,12 @@
 # layout.mk   drawn output stage and its checks
 # ------------------------------------------------------------------------------
 
-MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT    := build/layout/output_stage.gds
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT     := build/layout/output_stage.gds
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 
-.PHONY: layout layout-check layout-extract
+.PHONY: layout layout-check layout-extract layout-plot
 
 BUILD += layout
 
@@ -26,3 +28,7 @@ layout-check: $(LAYOUT) build/xschem/output_stage.spice
 # capacitance-only extraction, written to build/extracted
 layout-extract: $(LAYOUT) build/xschem/output_stage.spice
 	signoff extract signoff/output_stage.toml output_stage
+
+# picture for the datasheet, committed
+layout-plot: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/output_stage_layout.png
