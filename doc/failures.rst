@@ -201,3 +201,67 @@ on the whole core, most of it in the powered-off detector's MOS devices. The
 input is now set from a 2 GHz AC gain and corrected once, with a 2 ps step,
 and the PRBS record is three pattern repetitions at a 2 ps step. Run: thd and
 prbs at typ.
+
+6 Layout
+========
+
+6.1 Resistors lost in the drawn stage
+-------------------------------------
+
+The first extraction of the drawn output stage found the 16 HBTs, the two rsil
+and the two MIM capacitors, but none of the 13 rppd resistors. The script had
+read the kit's PCell GDS without `gds readonly true`, so Magic wrote its own
+copy of each resistor, without the EXTBlock layer that marks an rppd. Every
+kit cell is now read read-only and copied to the output unchanged. Run:
+`signoff extract signoff/output_stage.toml output_stage`.
+
+6.2 Supplies and outputs shorted
+--------------------------------
+
+LVS then reported vcc, gnd, outp, outn, ltp and ltn shorted. The gnd rails,
+the TopMetal2 straps and the cef bus had been drawn with their corners in the
+wrong argument order, which painted rectangles tens of microns tall across
+the block, and the n side's pin labels had been placed at the p side's
+coordinates. Every rectangle and label now goes through the same quadrant
+mapping. Run: as 6.1.
+
+6.3 HBT substrate not tied
+--------------------------
+
+With the shorts gone, the 16 HBTs' substrate terminal came out as a net of its
+own. The kit's ptap1 PCell carries the substrate marker layer (40/0), which
+makes Magic treat the tie's substrate as separate from the one under the
+HBTs and resistors. The substrate ties are now drawn in Magic (ptap and its
+contacts) under both gnd rails. Run: as 6.1.
+
+6.4 Off-grid devices and implant spacing
+----------------------------------------
+
+The kit's DRC deck found 14 kinds of error: device sizes off the 5 nm grid
+(rsil l of 5.578 um, rppd l of 0.886, 2.433 and 3.578 um, MIM side of
+18.257 um), placement origins off the grid, pSD and EXTBlock spacing of
+0.3 um between stacked devices where 0.31 um is the rule, and 1.5 um between
+two TopMetal1 shapes where 1.64 um is the rule. The sizes were rounded to the
+grid in the schematic and the script (each by less than 0.1 %), every origin
+is snapped, and the gaps are 0.5 um. Run:
+`signoff run signoff/output_stage.toml --only drc`.
+
+6.5 Probes lost their devices
+-----------------------------
+
+In the first matched extraction only the EF3 devices kept their schematic
+names; the twelve output devices came out as X17 and so on, because their
+inner nets carried no label and the two pairs are interchangeable. Benches
+that probe @q.xdut.xcore.xout.xqtpa would have read nothing. The c3, e3 and
+et nets of each column are now labelled in the layout, and all 16 HBTs keep
+their names. Run: as 6.1.
+
+6.6 Unequal coupling of the two halves
+--------------------------------------
+
+With b3p routed on Metal4 and b3n on Metal5 all the way from the EF3 columns,
+e3pa carried 27.8 fF of wiring and e3na 26.1 fF, because b3p passes 2 um
+closer over its pair's emitter sheet. Both b3 lines now arrive on Metal5 and
+change layer only at their crossing, which leaves e3pa and e3na at 26.1 fF
+each. The outputs still differ by 1.6 fF (outp 53.2 fF, outn 51.6 fF), from
+their crossing on TopMetal2 and TopMetal1. Run: as 6.1.

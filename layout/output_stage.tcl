@@ -159,26 +159,33 @@ proc npn_base {nx ox oy fy x} {
   return [expr {($y1 + $y2) / 2}]
 }
 
-# a resistor contact strip (Metal1, width 0.3) strapped to Metal2 and Metal3
-proc contact_strap {x1 y1 x2 y2 {top 3}} {
-  set horizontal [expr {abs($x2 - $x1) > abs($y2 - $y1)}]
+# A resistor head (Metal1, 0.26 or 0.3 um) strapped to Metal2 and Metal3. A
+# horizontal head carrying several mA is widened by reach (um, signed, away
+# from the body) in Metal1, because one Via1 row on the head would run the
+# vias over their current limit.
+proc contact_strap {x1 y1 x2 y2 {top 3} {reach 0}} {
+  set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
+  set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
+  set horizontal [expr {$xb - $xa > $yb - $ya}]
+  if {$reach < 0} { set ya [expr {$ya + $reach}] }
+  if {$reach > 0} { set yb [expr {$yb + $reach}] }
+  q m1 $xa $ya $xb $yb
   if {$horizontal} {
-    set ym [expr {($y1 + $y2) / 2}]
-    via 1 [expr {min($x1,$x2) + 0.15}] [expr {$ym - 0.1}] [expr {max($x1,$x2) - 0.15}] [expr {$ym + 0.1}]
-  } else {
-    set xm [expr {($x1 + $x2) / 2}]
-    via 1 [expr {$xm - 0.1}] [expr {min($y1,$y2) + 0.15}] [expr {$xm + 0.1}] [expr {max($y1,$y2) - 0.15}]
-  }
-  for {set level 2} {$level <= $top} {incr level} {
-    q [lindex $::metal $level] $x1 $y1 $x2 $y2
-  }
-  if {$top >= 3} {
-    if {$horizontal} {
-      via 2 [expr {min($x1,$x2) + 0.15}] [expr {$ym - 0.1}] [expr {max($x1,$x2) - 0.15}] [expr {$ym + 0.1}]
+    set va [expr {$xa + 0.15}]; set vb [expr {$xb - 0.15}]
+    if {$yb - $ya >= 0.3} {
+      set wa [expr {$ya + 0.05}]; set wb [expr {$yb - 0.05}]
     } else {
-      via 2 [expr {$xm - 0.1}] [expr {min($y1,$y2) + 0.15}] [expr {$xm + 0.1}] [expr {max($y1,$y2) - 0.15}]
+      set wa [expr {($ya + $yb) / 2 - 0.1}]; set wb [expr {($ya + $yb) / 2 + 0.1}]
     }
+  } else {
+    set va [expr {($xa + $xb) / 2 - 0.1}]; set vb [expr {($xa + $xb) / 2 + 0.1}]
+    set wa [expr {$ya + 0.15}]; set wb [expr {$yb - 0.15}]
   }
+  via 1 $va $wa $vb $wb
+  for {set level 2} {$level <= $top} {incr level} {
+    q [lindex $::metal $level] $xa $ya $xb $yb
+  }
+  if {$top >= 3} { via 2 $va $wa $vb $wb }
 }
 
 # ------------------------------------------------------------------------------
@@ -359,11 +366,11 @@ foreach {hx side} {1 p -1 n} {
   set oy -30.0
   place rsef RSEF$side [expr {$xef - $w / 2}] $oy 0
   set ra [expr {$xef - $w / 2 + 0.02}]; set rb [expr {$xef + $w / 2 - 0.02}]
-  via 1 [expr {$ra + 0.15}] [expr {$oy - 0.38}] [expr {$rb - 0.15}] [expr {$oy - 0.18}]
+  contact_strap $ra [expr {$oy - 0.43}] $rb [expr {$oy - 0.13}] 2 -0.9
   q m2 $ra [expr {-[lindex $rail 1]}] $rb [expr {$oy - 0.13}]
-  stack $ra [expr {-[lindex $rail 1]}] $rb [expr {$oy - 0.6}] 2 6
+  stack $ra [expr {-[lindex $rail 1]}] $rb [expr {$oy - 1.4}] 2 6
   set ytop [expr {$oy + $l + 0.13}]
-  contact_strap $ra $ytop $rb [expr {$ytop + 0.3}]
+  contact_strap $ra $ytop $rb [expr {$ytop + 0.3}] 3 0.9
 
   # EF3 sink
   set nx $size(sink)
@@ -383,10 +390,9 @@ foreach {hx side} {1 p -1 n} {
   set oy [grid [expr {$oyq + 3.78 + 0.5 + 0.61}]]
   place rc RC$side [expr {$xef - $w / 2}] $oy 0
   set ra [expr {$xef - $w / 2 + 0.02}]; set rb [expr {$xef + $w / 2 - 0.02}]
-  contact_strap $ra [expr {$oy - 0.43}] $rb [expr {$oy - 0.13}]
+  contact_strap $ra [expr {$oy - 0.43}] $rb [expr {$oy - 0.13}] 3 -0.9
   q m3 $ra [expr {$ycol - 0.44}] $rb [expr {$oy - 0.13}]
   set yb3a [expr {$oy + $l + 0.13}]
-  contact_strap $ra $yb3a $rb [expr {$yb3a + 0.3}]
   set ytop [expr {$oy + $l + 0.61}]
 
   # EF3 damping resistor (rsil heads are 0.26 um)
@@ -394,8 +400,8 @@ foreach {hx side} {1 p -1 n} {
   set oy [grid [expr {$ytop + 0.5 + 0.53}]]
   place rd RD$side [expr {$xef - $w / 2}] $oy 0
   set da [expr {$xef - $w / 2 + 0.02}]; set db [expr {$xef + $w / 2 - 0.02}]
-  contact_strap $da [expr {$oy - 0.33}] $db [expr {$oy - 0.07}]
   set yb3b [expr {$oy - 0.07}]
+  contact_strap $ra $yb3a $rb $yb3b
   q m3 $ra $yb3a $rb $yb3b
   q m3 $rb $yb3a [expr {$xb3 + 0.5}] $yb3b
   q m3 $rb [expr {$yb3a - 0.4}] [expr {$xb3 + 0.5}] [expr {$yb3b + 0.4}]
@@ -403,7 +409,7 @@ foreach {hx side} {1 p -1 n} {
   q m5 [expr {$xb3 - 0.5}] [expr {$yb3a - 0.4}] [expr {$xb3 + 0.5}] [expr {$yb3 + 0.6}]
   q m5 [expr {$xb3 - 0.5}] [expr {$yb3 - 0.6}] [expr {$ob3 - 0.6}] [expr {$yb3 + 0.6}]
   set yef [expr {$oy + $l + 0.07}]
-  contact_strap $da $yef $db [expr {$yef + 0.26}]
+  contact_strap $da $yef $db [expr {$yef + 0.26}] 3 0.9
   set ytop [expr {$oy + $l + 0.53}]
 
   # EF3
@@ -481,10 +487,10 @@ set xr -48.0
 set oy [expr {[lindex $ybus 1] + 1.1}]
 place rce RCE $xr $oy 0
 set ra [expr {$xr + 0.02}]; set rb [expr {$xr + $w - 0.02}]
-via 1 [expr {$ra + 0.15}] [expr {$oy - 0.38}] [expr {$rb - 0.15}] [expr {$oy - 0.18}]
+contact_strap $ra [expr {$oy - 0.43}] $rb [expr {$oy - 0.13}] 2 -0.9
 stack $ra [expr {[lindex $ybus 1] - 1.0}] $rb [expr {$oy - 0.13}] 2 4
 set yv [expr {$oy + $l + 0.13}]
-via 1 [expr {$ra + 0.15}] [expr {$yv + 0.05}] [expr {$rb - 0.15}] [expr {$yv + 0.25}]
+contact_strap $ra $yv $rb [expr {$yv + 0.3}] 2 0.9
 q m2 $ra $yv $rb 74.0
 stack $ra [expr {$yv + 0.8}] $rb 74.0 2 7
 
