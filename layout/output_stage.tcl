@@ -12,8 +12,8 @@ set sizes {
   ef     npn13G2   5   -        {QEFp QEFn}
   sink   npn13G2   6   -        {QSEFp QSEFn}
   rd     rsil      8.0 5.58     {RDp RDn}
-  rc     rppd      6.0 2.435    {RCp RCn}
-  rsef   rppd      6.0 0.885    {RSEFp RSEFn}
+  rc     rppd      8.0 3.335    {RCp RCn}
+  rsef   rppd      8.0 1.27     {RSEFp RSEFn}
   rt     rppd     20.0 0.5      {RTpa RTpb RTna RTnb}
   rbt    rppd     20.0 3.58     {RBTp RBTn}
   re     rppd      8.0 0.685    {REa REb}

@@ -54,8 +54,9 @@ T {EF3 damping, 6 mA} -1500 -360 0 0 0.2 0.2 {}
 N -1300 -320 -1300 -305 {lab=b3p}
 N -1300 -305 -1300 -290 {lab=b3p}
 C {lab_wire.sym} -1100 -305 0 0 {name=l6 lab=b3p}
-C {sg13g2_pr/rppd.sym} -1300 -260 0 0 {name=RCp w=6.000u l=2.435u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {absorbs 0.7 V of the sink drop} -1600 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1300 -260 0 0 {name=RCp w=8.000u l=3.335u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {absorbs 0.7 V of the sink drop,} -1600 -275 0 0 0.2 0.2 {}
+T {8 um wide for 6 mA at its contacts} -1600 -255 0 0 0.2 0.2 {}
 N -1300 -230 -1300 -200 {lab=scp}
 C {lab_wire.sym} -1300 -230 0 0 {name=l7 lab=scp}
 C {sg13g2_pr/npn13G2.sym} -1320 -170 0 0 {name=QSEFp model=npn13G2 spiceprefix=X Nx=6}
@@ -63,10 +64,10 @@ C {lab_pin.sym} -1340 -170 0 0 {name=l8 lab=vbn}
 N -1300 -170 -1270 -170 {}
 C {lab_pin.sym} -1270 -170 0 1 {name=l9 lab=gnd}
 T {EF3 sink, 6 mA from vbn} -1560 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1300 -80 0 0 {name=RSEFp w=6.000u l=0.885u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1300 -80 0 0 {name=RSEFp w=8.000u l=1.270u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N -1300 -140 -1300 -110 {lab=eSEFp}
 C {lab_wire.sym} -1300 -140 0 0 {name=l10 lab=eSEFp}
-T {50 ohm, 0.3 V at 6 mA} -1530 -90 0 0 0.2 0.2 {}
+T {50 ohm, 0.3 V at 6 mA, 8 um wide} -1600 -90 0 0 0.2 0.2 {}
 N -1300 -50 -1300 700 {lab=gnd}
 N -1300 -305 -1100 -305 {lab=b3p}
 N -1100 -305 -860 -305 {lab=b3p}
@@ -148,8 +149,9 @@ T {EF3 damping, 6 mA} 1320 -360 0 0 0.2 0.2 {}
 N 1300 -320 1300 -305 {lab=b3n}
 N 1300 -305 1300 -290 {lab=b3n}
 C {lab_wire.sym} 1100 -305 0 0 {name=l29 lab=b3n}
-C {sg13g2_pr/rppd.sym} 1300 -260 0 0 {name=RCn w=6.000u l=2.435u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {absorbs 0.7 V of the sink drop} 1320 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -260 0 0 {name=RCn w=8.000u l=3.335u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {absorbs 0.7 V of the sink drop,} 1320 -275 0 0 0.2 0.2 {}
+T {8 um wide for 6 mA at its contacts} 1320 -255 0 0 0.2 0.2 {}
 N 1300 -230 1300 -200 {lab=scn}
 C {lab_wire.sym} 1300 -230 0 0 {name=l30 lab=scn}
 C {sg13g2_pr/npn13G2.sym} 1320 -170 0 1 {name=QSEFn model=npn13G2 spiceprefix=X Nx=6}
@@ -157,10 +159,10 @@ C {lab_pin.sym} 1340 -170 0 1 {name=l31 lab=vbn}
 N 1300 -170 1270 -170 {}
 C {lab_pin.sym} 1270 -170 0 0 {name=l32 lab=gnd}
 T {EF3 sink, 6 mA from vbn} 1320 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -80 0 0 {name=RSEFn w=6.000u l=0.885u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 -80 0 0 {name=RSEFn w=8.000u l=1.270u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1300 -140 1300 -110 {lab=eSEFn}
 C {lab_wire.sym} 1300 -140 0 0 {name=l33 lab=eSEFn}
-T {50 ohm, 0.3 V at 6 mA} 1320 -90 0 0 0.2 0.2 {}
+T {50 ohm, 0.3 V at 6 mA, 8 um wide} 1320 -90 0 0 0.2 0.2 {}
 N 1300 -50 1300 700 {lab=gnd}
 N 1300 -305 1100 -305 {lab=b3n}
 N 1100 -305 860 -305 {lab=b3n}
