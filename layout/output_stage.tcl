@@ -207,7 +207,7 @@ set oyP     [expr {$oyC + $pitch}]
 set oyT     [expr {$oyP + $pitch}]
 set xe1     [expr {$ox - 0.745}]
 set xe2     [expr {$ox + $span + 0.745}]
-set track   {1.5 4.5}
+set track   {2.5 4.5}
 set rail    {31.0 35.0}
 set ocas    -28.5
 set obias   -31.0
