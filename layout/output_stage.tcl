@@ -46,6 +46,7 @@ foreach {name pcell first second users} $sizes {
 # the output channel at y = 0) and mapped by hx and hy to the others.
 set hx 1
 set hy 1
+set placed {}
 
 proc um {value} { return [format %.3fum $value] }
 
@@ -89,6 +90,7 @@ proc place {cell instance ox oy fy} {
   set orient [lindex {0 v h 180} [expr {$fx * 2 + $fy}]]
   getcell $cell $orient child 0 0 parent [um [expr {$::hx * $ox}]] [um [expr {$::hy * $oy}]]
   identify $instance
+  lappend ::placed $instance
 }
 
 # a resistor turned so that its heads face left and right: (u, v) goes to
@@ -96,6 +98,7 @@ proc place {cell instance ox oy fy} {
 proc place_turned {cell instance x y} {
   getcell $cell 90 child 0 0 parent [um $x] [um $y]
   identify $instance
+  lappend ::placed $instance
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -249,8 +252,6 @@ set quadrants {
 }
 
 foreach {hx hy pair side} $quadrants {
-  set other [expr {$side eq "p" ? "n" : "p"}]
-
   # The crossing nets swap layers at the crossing only: b3 arrives on Metal5
   # from both sides and crosses on Metal4 (p) and Metal5 (n), the outputs
   # cross on TopMetal1 (outn) and TopMetal2 (outp).
@@ -347,7 +348,7 @@ foreach {hx side} {1 p -1 n} {
   set l $length(rbt)
   set w $size(rbt)
   set x [expr {$hx > 0 ? $xlt : -$xlt - $l}]
-  place_turned rbt RBT$side $x [expr {$w / 2}]
+  place_turned rbt RBT[string index $out end] $x [expr {$w / 2}]
   set inner [expr {$xlt + $l + 0.28}]
   set outer [expr {$xlt - 0.28}]
   set y1 [expr {-$w / 2 + 0.17}]; set y2 [expr {$w / 2 - 0.17}]
@@ -525,8 +526,14 @@ pin gnd m6 -10 [expr {-[lindex $rail 1]}] -6 [expr {-[lindex $rail 0]}]
 # Output
 # ------------------------------------------------------------------------------
 
+# every instance of the size table drawn, and nothing else
+set listed {}
+foreach {name pcell first second users} $sizes { lappend listed {*}$users }
+if {[lsort $listed] ne [lsort $placed]} {
+  error "placed instances differ from the size table: [lsort $placed]"
+}
+
 select top cell
-set area [box values]
 puts "extent [box width] x [box height]"
 gds write $gdsfile
 quit -noprompt
