@@ -128,8 +128,11 @@ proc tag {name layer x1 y1 x2 y2} {
 # flipped: collector on top, emitter in the middle (Metal2), base below.
 proc npn_span {nx} { return [expr {($nx - 1) * 1.85}] }
 
-# an npn's collector and emitter strapped to Metal3, in canonical coordinates
-proc npn_straps {nx ox oy fy} {
+# An npn's collector and emitter strapped to Metal3, in canonical
+# coordinates. With strap 0 the collector is left to the caller, which takes
+# it away in Metal1 on the side away from the emitter: a collector strap in
+# Metal2 and Metal3 beside the emitter's would couple them by about 8 fF.
+proc npn_straps {nx ox oy fy {strap 1}} {
   set span [npn_span $nx]
   set s [expr {$fy ? -1 : 1}]
   set xa [expr {$ox - 0.6}];   set xb [expr {$ox + $span + 0.6}]
@@ -137,12 +140,14 @@ proc npn_straps {nx ox oy fy} {
   set ea [expr {$ox - 0.745}]; set eb [expr {$ox + $span + 0.745}]
 
   # collector: Via1 and Via2 rows on the collector strip
-  set y1 [expr {$oy + $s * 1.02}]; set y2 [expr {$oy + $s * 1.46}]
-  q m1 $ca $y1 $cb $y2
-  q m2 $ea $y1 $eb $y2
-  q m3 $ea $y1 $eb $y2
-  via 1 $xa [expr {$oy + $s * 1.14}] $xb [expr {$oy + $s * 1.34}]
-  via 2 $xa [expr {$oy + $s * 1.14}] $xb [expr {$oy + $s * 1.34}]
+  if {$strap} {
+    set y1 [expr {$oy + $s * 1.02}]; set y2 [expr {$oy + $s * 1.46}]
+    q m1 $ca $y1 $cb $y2
+    q m2 $ea $y1 $eb $y2
+    q m3 $ea $y1 $eb $y2
+    via 1 $xa [expr {$oy + $s * 1.14}] $xb [expr {$oy + $s * 1.34}]
+    via 2 $xa [expr {$oy + $s * 1.14}] $xb [expr {$oy + $s * 1.34}]
+  }
 
   # emitter: Via2 over the device's Metal2 emitter strip
   q m3 $ea [expr {$oy - $s * 0.785}] $eb [expr {$oy + $s * 0.77}]
@@ -263,7 +268,9 @@ foreach {hx hy pair side} $quadrants {
   place pair QP$side$pair $ox $oyP 1
   place pair QT$side$pair $ox $oyT 1
   place rt   RT$side$pair $oxr $oyr 0
-  foreach oy [list $oyC $oyP $oyT] { npn_straps $size(pair) $ox $oy 1 }
+  npn_straps $size(pair) $ox $oyC 1 0
+  npn_straps $size(pair) $ox $oyP 1
+  npn_straps $size(pair) $ox $oyT 1
 
   # c3, e3 and tail emitter sheets in Metal3
   q m3 $xe1 [expr {$oyC - 0.77}] $xe2 [expr {$oyP - 1.02}]
@@ -283,9 +290,11 @@ foreach {hx hy pair side} $quadrants {
   q m2 $ra $gy $rb [lindex $rail 1]
   stack $ra [expr {$gy + 0.5}] $rb [lindex $rail 1] 2 6
 
-  # output: the cascode's collector sheet down into the channel
-  q m3 $xe1 [lindex $track 0] $xe2 [expr {$oyC - 1.02}]
-  stack $xe1 [lindex $track 0] $xe2 [lindex $track 1] 3 $outtop
+  # output: the cascode's collector strip widened in Metal1 down into the
+  # channel, then stacked up to the track
+  set xc1 [expr {$ox - 0.925}]; set xc2 [expr {$ox + $span + 0.925}]
+  q m1 $xc1 [lindex $track 0] $xc2 [expr {$oyC - 1.02}]
+  stack $xe1 [lindex $track 0] $xe2 [lindex $track 1] 1 $outtop
   set tl [lindex $track 0]; set th [lindex $track 1]
   q [lindex $metal $outtop] $xe1 $tl 1.5 $th
   q [lindex $metal $outtop] -1.5 0 1.5 $th
