@@ -265,3 +265,16 @@ closer over its pair's emitter sheet. Both b3 lines now arrive on Metal5 and
 change layer only at their crossing, which leaves e3pa and e3na at 26.1 fF
 each. The outputs still differ by 1.6 fF (outp 53.2 fF, outn 51.6 fF), from
 their crossing on TopMetal2 and TopMetal1. Run: as 6.1.
+
+6.7 Stability margin lost to the cascode's wiring
+-------------------------------------------------
+
+With the stage extracted, the least Rollett mu of the chain fell from 1.07 on
+the schematic to 1.012 (fast_hot, -20 C, at 63 GHz). Deleting groups of
+extracted capacitors and rerunning showed the cause: 8.3 fF between each
+cascode's collector and emitter, from collector straps in Metal2 and Metal3
+laid 0.25 um beside the emitter's, which feeds the output back around the
+cascode. The cascode collectors are now widened in Metal1 on the side away
+from the emitter and stacked up in the channel, which leaves 3.0 fF (mostly
+the device's own metal) and gives mu 1.036 at the same point. Run: sparam at
+fast_hot, -20 C, with the extracted stage.
