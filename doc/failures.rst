@@ -263,8 +263,8 @@ With b3p routed on Metal4 and b3n on Metal5 all the way from the EF3 columns,
 e3pa carried 27.8 fF of wiring and e3na 26.1 fF, because b3p passes 2 um
 closer over its pair's emitter sheet. Both b3 lines now arrive on Metal5 and
 change layer only at their crossing, which leaves e3pa and e3na at 26.1 fF
-each. The outputs still differ by 1.6 fF (outp 53.2 fF, outn 51.6 fF), from
-their crossing on TopMetal2 and TopMetal1. Run: as 6.1.
+each. The outputs still differ by 1.7 fF (outp 44.9 fF, outn 43.2 fF in the
+final layout), from their crossing on TopMetal2 and TopMetal1. Run: as 6.1.
 
 6.7 Stability margin lost to the cascode's wiring
 -------------------------------------------------
