@@ -141,27 +141,27 @@ N 1790 -440 1690 -440 {}
 N 1650 -470 1650 -740 {}
 N 1650 -440 1620 -440 {}
 C {lab_pin.sym} 1620 -440 0 0 {name=l27 lab=gnd}
-T {EF3, 6 mA, Nx 5 keeps s2 light} 1580 -480 0 1 0.2 0.2 {}
+T {EF3, 6 mA, Nx 5 keeps s2 light} 1400 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1650 -350 0 0 {name=RDn w=8.000u l=5.580u model=rsil body=gnd spiceprefix=X b=0 m=1}
 N 1650 -410 1650 -380 {}
 C {lab_wire.sym} 1650 -410 0 0 {name=l28 lab=efn}
-T {EF3 damping, 6 mA} 1580 -360 0 1 0.2 0.2 {}
+T {EF3 damping, 6 mA} 1478 -360 0 0 0.2 0.2 {}
 N 1650 -320 1650 -305 {}
 N 1650 -305 1650 -290 {}
 C {sg13g2_pr/rppd.sym} 1650 -260 0 0 {name=RCn w=8.000u l=3.335u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {absorbs 0.7 V of the sink drop,} 1580 -275 0 1 0.2 0.2 {}
-T {8 um wide for 6 mA at its contacts} 1580 -255 0 1 0.2 0.2 {}
+T {absorbs 0.7 V of the sink drop,} 1394 -275 0 0 0.2 0.2 {}
+T {8 um wide for 6 mA at its contacts} 1376 -255 0 0 0.2 0.2 {}
 N 1650 -230 1650 -200 {}
 C {lab_wire.sym} 1650 -230 0 0 {name=l29 lab=scn}
 C {sg13g2_pr/npn13G2.sym} 1670 -170 0 1 {name=QSEFn model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 1690 -170 0 1 {name=l30 lab=vbn}
 N 1650 -170 1620 -170 {}
 C {lab_pin.sym} 1620 -170 0 0 {name=l31 lab=gnd}
-T {EF3 sink, 6 mA from vbn} 1580 -130 0 1 0.2 0.2 {}
+T {EF3 sink, 6 mA from vbn} 1442 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1650 -80 0 0 {name=RSEFn w=8.000u l=1.270u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1650 -140 1650 -110 {}
 C {lab_wire.sym} 1650 -140 0 0 {name=l32 lab=eSEFn}
-T {50 ohm, 0.3 V at 6 mA, 8 um wide} 1580 -90 0 1 0.2 0.2 {}
+T {50 ohm, 0.3 V at 6 mA, 8 um wide} 1388 -90 0 0 0.2 0.2 {}
 N 1650 -50 1650 700 {}
 N 1650 -305 1300 -305 {}
 N 1300 -305 1060 -305 {}
@@ -192,11 +192,11 @@ C {lab_wire.sym} 1000 30 0 0 {name=l40 lab=e3na}
 N 1000 150 1000 210 {}
 C {lab_wire.sym} 1000 150 0 0 {name=l41 lab=etna}
 N 1000 270 1000 700 {}
-T {cascode, crossed to outp} 930 -225 0 1 0.2 0.2 {}
-T {pair, 10 mA near peak fT} 930 -65 0 1 0.2 0.2 {}
-T {tail, 10 mA from vbt} 930 95 0 1 0.2 0.2 {}
-T {10 ohm, 0.1 V leaves} 930 215 0 1 0.2 0.2 {}
-T {the tail its headroom} 930 235 0 1 0.2 0.2 {}
+T {cascode, crossed to outp} 786 -225 0 0 0.2 0.2 {}
+T {pair, 10 mA near peak fT} 786 -65 0 0 0.2 0.2 {}
+T {tail, 10 mA from vbt} 810 95 0 0 0.2 0.2 {}
+T {10 ohm, 0.1 V leaves} 810 215 0 0 0.2 0.2 {}
+T {the tail its headroom} 804 235 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 570 -200 0 1 {name=QCnb model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 590 -200 0 1 {name=l42 lab=vcas3}
 C {sg13g2_pr/npn13G2.sym} 570 -40 0 1 {name=QPnb model=npn13G2 spiceprefix=X Nx=10}
@@ -217,11 +217,11 @@ C {lab_wire.sym} 550 60 0 0 {name=l48 lab=e3nb}
 N 550 150 550 210 {}
 C {lab_wire.sym} 550 150 0 0 {name=l49 lab=etnb}
 N 550 270 550 700 {}
-T {cascode, crossed to outp} 480 -225 0 1 0.2 0.2 {}
-T {pair, 10 mA near peak fT} 480 -65 0 1 0.2 0.2 {}
-T {tail, 10 mA from vbt} 480 95 0 1 0.2 0.2 {}
-T {10 ohm, 0.1 V leaves} 480 215 0 1 0.2 0.2 {}
-T {the tail its headroom} 480 235 0 1 0.2 0.2 {}
+T {cascode, crossed to outp} 336 -225 0 0 0.2 0.2 {}
+T {pair, 10 mA near peak fT} 336 -65 0 0 0.2 0.2 {}
+T {tail, 10 mA from vbt} 360 95 0 0 0.2 0.2 {}
+T {10 ohm, 0.1 V leaves} 360 215 0 0 0.2 0.2 {}
+T {the tail its headroom} 354 235 0 0 0.2 0.2 {}
 N 1000 -230 1000 -400 {}
 N 550 -230 550 -400 {}
 N 1000 -400 550 -400 {}
@@ -230,7 +230,7 @@ N -250 -400 -1150 -400 {}
 C {sg13g2_pr/rppd.sym} -250 -480 0 0 {name=RBTp w=20.000u l=3.580u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N -250 -450 -250 -400 {}
 N -250 -510 -250 -600 {}
-T {50 ohm back-termination, 10 mA} -270 -500 0 1 0.2 0.2 {}
+T {50 ohm back-termination, 10 mA} -450 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 30 3 0 {name=REa w=8.000u l=0.685u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N -1000 30 -30 30 {}
 N 30 30 1000 30 {}
