@@ -9,9 +9,9 @@
 # name   pcell    Nx or w (um)  l (um)   instances
 set sizes {
   pair   npn13G2  10   -        {QPpa QPpb QPna QPnb QTpa QTpb QTna QTnb QCpa QCpb QCna QCnb}
-  ef     npn13G2   5   -        {QEFp QEFn}
+  ef     npn13G2   1   -        {QEFp0 QEFp1 QEFp2 QEFp3 QEFp4 QEFn0 QEFn1 QEFn2 QEFn3 QEFn4}
   sink   npn13G2   6   -        {QSEFp QSEFn}
-  rd     rsil      8.0 5.58     {RDp RDn}
+  rd     rsil     12.0 9.005    {RDp RDn}
   rc     rppd      8.0 3.335    {RCp RCn}
   rsef   rppd      8.0 1.27     {RSEFp RSEFn}
   rt     rppd     20.0 0.5      {RTpa RTpb RTna RTnb}
@@ -29,6 +29,7 @@ file mkdir $cells
 foreach {name pcell first second users} $sizes {
   set size($name) $first
   set length($name) $second
+  set count($name) [llength $users]
   if {$pcell eq "npn13G2"} {
     set params [list Nx=$first]
   } else {
@@ -341,7 +342,7 @@ place_turned re REb $oxre [expr {-$oyre + $wre}]
 # Halves: back-termination and EF3
 # ------------------------------------------------------------------------------
 
-set xef    -51.0
+set xef    -55.5
 set xb3    -40.5
 set xcef   {-45.8 -42.3}
 set xlt    -36.5
@@ -390,9 +391,10 @@ foreach {hx side} {1 p -1 n} {
   place sink QSEF$side $oxq $oyq 0
   npn_straps $nx $oxq $oyq 0
   q m3 $ra $ytop $rb [expr {$oyq - 0.785}]
-  set yb [npn_base $nx $oxq $oyq 0 -59.5]
-  stack -60.5 [expr {$yb - 0.6}] -59.3 [expr {$yb + 0.6}] 1 4
-  q m4 -60.5 -38.5 -59.3 [expr {$yb + 0.6}]
+  set xn [expr {$xef - 8.5}]
+  set yb [npn_base $nx $oxq $oyq 0 $xn]
+  stack [expr {$xn - 0.6}] [expr {$yb - 0.6}] [expr {$xn + 0.6}] [expr {$yb + 0.6}] 1 4
+  q m4 [expr {$xn - 0.6}] -38.5 [expr {$xn + 0.6}] [expr {$yb + 0.6}]
   set ycol [expr {$oyq + 1.46}]
 
   # level-shift resistor
@@ -422,22 +424,33 @@ foreach {hx side} {1 p -1 n} {
   contact_strap $da $yef $db [expr {$yef + 0.26}] 3 0.9
   set ytop [expr {$oy + $l + 0.53}]
 
-  # EF3
-  set nx $size(ef)
-  set sp [npn_span $nx]
+  # EF3 as a row of separate units, each with its own mismatch draw, joined
+  # strip to strip. The collectors are taken up in Metal1, away from the
+  # emitters, to the cef stack above the row.
+  set units [expr {$count(ef) / 2}]
+  set step 7.2
   set oyq [grid [expr {$ytop + 0.5 + 3.33}]]
-  set oxq [grid [expr {$xef - $sp / 2}]]
-  place ef QEF$side $oxq $oyq 0
-  npn_straps $nx $oxq $oyq 0
+  set first [grid [expr {$xef - ($units - 1) * $step / 2}]]
+  set last [expr {$first + ($units - 1) * $step}]
+  for {set k 0} {$k < $units} {incr k} {
+    set oxq [expr {$first + $k * $step}]
+    place ef QEF$side$k $oxq $oyq 0
+    npn_straps 1 $oxq $oyq 0 0
+  }
+  q m2 [expr {$first - 0.745}] [expr {$oyq - 0.785}] [expr {$last + 0.745}] [expr {$oyq + 0.77}]
+  q m3 [expr {$first - 0.745}] [expr {$oyq - 0.785}] [expr {$last + 0.745}] [expr {$oyq + 0.77}]
   q m3 $da $yef $db [expr {$oyq - 0.785}]
-  set yb [npn_base $nx $oxq $oyq 0 -58.5]
-  stack -59.5 [expr {$yb - 0.6}] -58.3 [expr {$yb + 0.6}] 1 2
-  pin [expr {$side eq "p" ? "s2p" : "s2n"}] m2 -59.5 [expr {$yb - 0.6}] -58.3 [expr {$yb + 0.6}]
+  set yb [npn_base 1 $first $oyq 0 [expr {$first - 1.5}]]
+  q m1 [expr {$first - 0.975}] [expr {$oyq - 1.26}] [expr {$last + 0.975}] [expr {$oyq - 1.02}]
+  set xs [expr {$first - 2.1}]
+  stack [expr {$xs - 0.6}] [expr {$yb - 0.6}] [expr {$xs + 0.6}] [expr {$yb + 0.6}] 1 2
+  pin [expr {$side eq "p" ? "s2p" : "s2n"}] m2 [expr {$xs - 0.6}] [expr {$yb - 0.6}] \
+      [expr {$xs + 0.6}] [expr {$yb + 0.6}]
 
   # cef up to the bus over the top rail
-  set ca [expr {$oxq - 0.745}]
-  set yc [expr {$oyq + 1.02}]
-  stack $ca $yc [lindex $xcef 1] [expr {$yc + 3.0}] 3 5
+  set yc [expr {$oyq + 4.0}]
+  q m1 [expr {$first - 0.925}] [expr {$oyq + 1.02}] [expr {$last + 0.925}] [expr {$yc + 2.5}]
+  stack [expr {$first - 0.925}] $yc [lindex $xcef 1] [expr {$yc + 2.5}] 1 5
   q m5 [lindex $xcef 0] $yc [lindex $xcef 1] [lindex $ybus 1]
   stack [lindex $xcef 0] [lindex $ybus 0] [lindex $xcef 1] [lindex $ybus 1] 4 5
 }
@@ -448,7 +461,7 @@ foreach {hx side} {1 p -1 n} {
 
 set hx 1
 set hy 1
-set edge 64.0
+set edge 77.0
 
 # gnd rails in TopMetal1, joined at both ends in TopMetal2
 foreach s {1 -1} {
@@ -477,7 +490,7 @@ foreach s {1 -1} {
 set hy 1
 
 # vbn across the bottom
-q m4 -60.5 -38.5 60.5 -37.3
+q m4 [expr {$xef - 9.1}] -38.5 [expr {-$xef + 9.1}] -37.3
 pin vbn m4 -2 -38.5 2 -37.3
 
 # bias labels on the channel lines

@@ -41,16 +41,17 @@ C {sg13g2_pr/cap_cmim.sym} -150 -800 2 0 {name=CCAS model=cap_cmim w=18.255u l=1
 N -150 -850 -150 -830 {}
 C {lab_pin.sym} -150 -770 0 0 {name=l3 lab=vcas3}
 T {cascode base bypass} -420 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -1670 -440 0 0 {name=QEFp model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} -1670 -440 0 0 {name=QEFp[4:0] model=npn13G2 spiceprefix=X Nx=1}
 N -1790 -440 -1690 -440 {}
 N -1650 -470 -1650 -740 {}
 N -1650 -440 -1620 -440 {}
 C {lab_pin.sym} -1620 -440 0 1 {name=l4 lab=gnd}
-T {EF3, 6 mA, Nx 5 keeps s2 light} -1580 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -1650 -350 0 0 {name=RDp w=8.000u l=5.580u model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {EF3, 6 mA, five Nx 1 units, each its own} -1580 -495 0 0 0.2 0.2 {}
+T {mismatch draw, keep s2 light} -1580 -478 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -1650 -350 0 0 {name=RDp w=12.000u l=9.005u model=rsil body=gnd spiceprefix=X b=0 m=1}
 N -1650 -410 -1650 -380 {}
 C {lab_wire.sym} -1650 -410 0 0 {name=l5 lab=efp}
-T {EF3 damping, 6 mA} -1580 -360 0 0 0.2 0.2 {}
+T {EF3 damping, 6 mA, 12 um for its contacts} -1580 -360 0 0 0.2 0.2 {}
 N -1650 -320 -1650 -305 {}
 N -1650 -305 -1650 -290 {}
 C {sg13g2_pr/rppd.sym} -1650 -260 0 0 {name=RCp w=8.000u l=3.335u model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -136,16 +137,17 @@ C {sg13g2_pr/rppd.sym} 250 -480 0 0 {name=RBTn w=20.000u l=3.580u model=rppd bod
 N 250 -450 250 -380 {}
 N 250 -510 250 -600 {}
 T {50 ohm back-termination, 10 mA} 270 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1670 -440 0 1 {name=QEFn model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} 1670 -440 0 1 {name=QEFn[4:0] model=npn13G2 spiceprefix=X Nx=1}
 N 1790 -440 1690 -440 {}
 N 1650 -470 1650 -740 {}
 N 1650 -440 1620 -440 {}
 C {lab_pin.sym} 1620 -440 0 0 {name=l27 lab=gnd}
-T {EF3, 6 mA, Nx 5 keeps s2 light} 1400 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1650 -350 0 0 {name=RDn w=8.000u l=5.580u model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {EF3, 6 mA, five Nx 1 units, each its own} 1340 -495 0 0 0.2 0.2 {}
+T {mismatch draw, keep s2 light} 1412 -478 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1650 -350 0 0 {name=RDn w=12.000u l=9.005u model=rsil body=gnd spiceprefix=X b=0 m=1}
 N 1650 -410 1650 -380 {}
 C {lab_wire.sym} 1650 -410 0 0 {name=l28 lab=efn}
-T {EF3 damping, 6 mA} 1478 -360 0 0 0.2 0.2 {}
+T {EF3 damping, 6 mA, 12 um for its contacts} 1334 -360 0 0 0.2 0.2 {}
 N 1650 -320 1650 -305 {}
 N 1650 -305 1650 -290 {}
 C {sg13g2_pr/rppd.sym} 1650 -260 0 0 {name=RCn w=8.000u l=3.335u model=rppd body=gnd spiceprefix=X b=0 m=1}
