@@ -70,6 +70,9 @@ foreach pass $passes
   set ampval = $&amp
 end
 
+* DC output offset, the mean over the four analysed periods
+meas tran out_offset_v avg vd from=1.5n to=3.5n
+
 echo "out_vppd_set = $&vpp"
 echo "input_emf_amplitude = $ampval"
 linearize v(outp) v(outn)

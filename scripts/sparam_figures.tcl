@@ -209,6 +209,17 @@ proc least_mu {networks names band} {
     return $worst
 }
 
+# Least mu of each network and its frequency, as mu_min_NAME and
+# mu_min_NAME_freq_ghz.
+proc network_mu_figures {networks names band} {
+    set figures {}
+    foreach name $names {
+        lassign [least_mu $networks [list $name] $band] mu network mode frequency
+        lappend figures mu_min_$name $mu mu_min_${name}_freq_ghz [expr {$frequency / 1e9}]
+    }
+    return $figures
+}
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -235,6 +246,7 @@ if {[info script] eq $::argv0} {
         lappend figures sdd22_max_db [largest_reflection_db $port 2 $match_band_hz]
         lassign [least_mu $networks $stability_networks $stability_band_hz] mu network mode frequency
         lappend figures mu_min $mu mu_min_freq_ghz [expr {$frequency / 1e9}]
+        lappend figures {*}[network_mu_figures $networks $stability_networks $stability_band_hz]
         figures::print $figures
         puts [format "worst mu: %s %s at %.4g GHz" $network $mode [expr {$frequency / 1e9}]]
     }

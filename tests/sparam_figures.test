@@ -307,6 +307,29 @@ test sparam-4.3 {differential mode worse than common mode} -body {
     list [testing::misses $figures {mu_min 1.33333 0.0001 mu_min_freq_ghz 88.0 0.001}] [dict get $figures worst]
 } -result {{} {worst mu: stab3 dd at 88 GHz}}
 
+# Each network keeps its own least mu and frequency: stab1 has mu 2 at 71.5 GHz
+# and stab4 1.3333 at 42 GHz, so the overall least is stab4's, while the flat
+# networks give mu 5.
+test sparam-4.4 {least mu of each network} -body {
+    set folder [testing::folder mu_each]
+    write_stability $folder {stab1 {{} {71.5 10}} stab4 {{42.0 15} {}}}
+    set figures [sparam_figures $folder]
+    testing::misses $figures {mu_min 1.33333 0.0001 mu_min_freq_ghz 42.0 0.001 \
+        mu_min_stab1 2.0 0.0001 mu_min_stab1_freq_ghz 71.5 0.001 \
+        mu_min_stab4 1.33333 0.0001 mu_min_stab4_freq_ghz 42.0 0.001 \
+        mu_min_stab2 5.0 0.0001 mu_min_stab3 5.0 0.0001 mu_min_stab5 5.0 0.0001 \
+        mu_min_load 5.0 0.0001}
+} -result ""
+
+test sparam-4.5 {least mu of each network, bumps the other way round} -body {
+    set folder [testing::folder mu_each_swapped]
+    write_stability $folder {stab1 {{} {71.5 15}} stab4 {{42.0 10} {}}}
+    set figures [sparam_figures $folder]
+    testing::misses $figures {mu_min 1.33333 0.0001 mu_min_freq_ghz 71.5 0.001 \
+        mu_min_stab1 1.33333 0.0001 mu_min_stab1_freq_ghz 71.5 0.001 \
+        mu_min_stab4 2.0 0.0001 mu_min_stab4_freq_ghz 42.0 0.001}
+} -result ""
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------

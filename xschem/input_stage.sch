@@ -20,46 +20,46 @@ C {sg13g2_pr/rsil.sym} 260 0 0 0 {name=RBp w=2.000u l=3.015u model=rsil body=gnd
 C {lab_pin.sym} 260 -30 0 1 {name=l3 lab=inp}
 C {lab_pin.sym} 260 30 0 1 {name=l4 lab=befp}
 T {EF1 base damping against the bump} 220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=QEFp model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=QEFp[2:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=vcc}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=befp}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=efp}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=gnd}
-T {EF1, 3 mA at 1 mA per Nx} 480 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=RLSp w=4.000u l=1.271u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {EF1, 3 separate Nx=1 units, each drawing its own mismatch} 480 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=RLSp w=8.000u l=2.810u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -30 0 1 {name=l9 lab=efp}
 C {lab_pin.sym} 780 30 0 1 {name=l10 lab=b1p}
-T {0.3 V level shift at 3 mA} 740 50 0 0 0.2 0.2 {}
+T {0.3 V level shift at 3 mA, wide to cut its mismatch} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CLSp model=cap_cmim w=14.142u l=14.142u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l11 lab=efp}
 C {lab_pin.sym} 1040 30 0 1 {name=l12 lab=b1p}
 T {bypasses the level shift above 5 GHz} 1000 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RCp w=3.000u l=3.199u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RCp w=4.000u l=4.353u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 1 {name=l13 lab=b1p}
 C {lab_pin.sym} 1300 30 0 1 {name=l14 lab=scp}
-T {absorbs 0.9 V of the EF1 sink drop} 1260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QSEFp model=npn13G2 spiceprefix=X Nx=3}
+T {absorbs 0.9 V of the EF1 sink drop, 4 um for density} 1260 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QSEFp[2:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 170 0 1 {name=l15 lab=scp}
 C {lab_pin.sym} -20 200 0 0 {name=l16 lab=vbn}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=eSEFp}
 C {lab_pin.sym} 20 200 0 1 {name=l18 lab=gnd}
-T {EF1 sink, 3 mA from vbn} -40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 200 0 0 {name=RSEFp w=4.000u l=1.271u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {EF1 sink, 3 Nx=1 units, its mismatch lands 1:1 on the level shift} -40 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 200 0 0 {name=RSEFp w=8.000u l=2.810u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 170 0 1 {name=l19 lab=eSEFp}
 C {lab_pin.sym} 260 230 0 1 {name=l20 lab=gnd}
-T {100 ohm, 0.3 V at 3 mA} 220 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 520 200 0 0 {name=QPp model=npn13G2 spiceprefix=X Nx=3}
+T {100 ohm, 0.3 V at 3 mA, wide to cut its mismatch} 220 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 520 200 0 0 {name=QPp[2:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 170 0 1 {name=l21 lab=c1p}
 C {lab_pin.sym} 500 200 0 0 {name=l22 lab=b1p}
 C {lab_pin.sym} 540 230 0 1 {name=l23 lab=e1p}
 C {lab_pin.sym} 540 200 0 1 {name=l24 lab=gnd}
-T {input pair, 3 mA} 480 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 780 200 0 0 {name=QSTp model=npn13G2 spiceprefix=X Nx=3}
+T {input pair, 3 Nx=1 units for a lower offset} 480 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 780 200 0 0 {name=QSTp[2:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 170 0 1 {name=l25 lab=e1p}
 C {lab_pin.sym} 760 200 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 800 230 0 1 {name=l27 lab=eSTp}
 C {lab_pin.sym} 800 200 0 1 {name=l28 lab=gnd}
-T {pair tail, 3 mA from vbn} 740 250 0 0 0.2 0.2 {}
+T {pair tail, 3 mA from vbn, 3 Nx=1 units} 740 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RSTp w=4.000u l=1.271u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 170 0 1 {name=l29 lab=eSTp}
 C {lab_pin.sym} 1040 230 0 1 {name=l30 lab=gnd}
@@ -98,46 +98,46 @@ C {sg13g2_pr/rsil.sym} 0 600 0 0 {name=RBn w=2.000u l=3.015u model=rsil body=gnd
 C {lab_pin.sym} 0 570 0 1 {name=l47 lab=inn}
 C {lab_pin.sym} 0 630 0 1 {name=l48 lab=befn}
 T {EF1 base damping against the bump} -40 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 260 600 0 0 {name=QEFn model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 260 600 0 0 {name=QEFn[2:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 570 0 1 {name=l49 lab=vcc}
 C {lab_pin.sym} 240 600 0 0 {name=l50 lab=befn}
 C {lab_pin.sym} 280 630 0 1 {name=l51 lab=efn}
 C {lab_pin.sym} 280 600 0 1 {name=l52 lab=gnd}
-T {EF1, 3 mA at 1 mA per Nx} 220 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 600 0 0 {name=RLSn w=4.000u l=1.271u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {EF1, 3 separate Nx=1 units, each drawing its own mismatch} 220 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 600 0 0 {name=RLSn w=8.000u l=2.810u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 570 0 1 {name=l53 lab=efn}
 C {lab_pin.sym} 520 630 0 1 {name=l54 lab=b1n}
-T {0.3 V level shift at 3 mA} 480 650 0 0 0.2 0.2 {}
+T {0.3 V level shift at 3 mA, wide to cut its mismatch} 480 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 600 0 0 {name=CLSn model=cap_cmim w=14.142u l=14.142u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 570 0 1 {name=l55 lab=efn}
 C {lab_pin.sym} 780 630 0 1 {name=l56 lab=b1n}
 T {bypasses the level shift above 5 GHz} 740 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 600 0 0 {name=RCn w=3.000u l=3.199u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 600 0 0 {name=RCn w=4.000u l=4.353u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 570 0 1 {name=l57 lab=b1n}
 C {lab_pin.sym} 1040 630 0 1 {name=l58 lab=scn}
-T {absorbs 0.9 V of the EF1 sink drop} 1000 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1300 600 0 0 {name=QSEFn model=npn13G2 spiceprefix=X Nx=3}
+T {absorbs 0.9 V of the EF1 sink drop, 4 um for density} 1000 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1300 600 0 0 {name=QSEFn[2:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1320 570 0 1 {name=l59 lab=scn}
 C {lab_pin.sym} 1280 600 0 0 {name=l60 lab=vbn}
 C {lab_pin.sym} 1320 630 0 1 {name=l61 lab=eSEFn}
 C {lab_pin.sym} 1320 600 0 1 {name=l62 lab=gnd}
-T {EF1 sink, 3 mA from vbn} 1260 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RSEFn w=4.000u l=1.271u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {EF1 sink, 3 Nx=1 units, its mismatch lands 1:1 on the level shift} 1260 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RSEFn w=8.000u l=2.810u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l63 lab=eSEFn}
 C {lab_pin.sym} 0 830 0 1 {name=l64 lab=gnd}
-T {100 ohm, 0.3 V at 3 mA} -40 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 260 800 0 0 {name=QPn model=npn13G2 spiceprefix=X Nx=3}
+T {100 ohm, 0.3 V at 3 mA, wide to cut its mismatch} -40 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 260 800 0 0 {name=QPn[2:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 770 0 1 {name=l65 lab=c1n}
 C {lab_pin.sym} 240 800 0 0 {name=l66 lab=b1n}
 C {lab_pin.sym} 280 830 0 1 {name=l67 lab=e1n}
 C {lab_pin.sym} 280 800 0 1 {name=l68 lab=gnd}
-T {input pair, 3 mA} 220 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 520 800 0 0 {name=QSTn model=npn13G2 spiceprefix=X Nx=3}
+T {input pair, 3 Nx=1 units for a lower offset} 220 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 520 800 0 0 {name=QSTn[2:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 770 0 1 {name=l69 lab=e1n}
 C {lab_pin.sym} 500 800 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 540 830 0 1 {name=l71 lab=eSTn}
 C {lab_pin.sym} 540 800 0 1 {name=l72 lab=gnd}
-T {pair tail, 3 mA from vbn} 480 850 0 0 0.2 0.2 {}
+T {pair tail, 3 mA from vbn, 3 Nx=1 units} 480 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 800 0 0 {name=RSTn w=4.000u l=1.271u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 770 0 1 {name=l73 lab=eSTn}
 C {lab_pin.sym} 780 830 0 1 {name=l74 lab=gnd}
