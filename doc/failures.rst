@@ -71,6 +71,66 @@ process specification limits rppd to 1.2 mA/um and rsil by its contacts
 own, and rsil remains only in the terminations and the EF damping resistors.
 Run: sparam at typ, 85 C.
 
+1.7 THD spread from the chain's offset
+--------------------------------------
+
+With mismatch, THD at typical reached 2.455 % (sample 7, HD2 at -33 dBc)
+against 1.05 % without it, with a mean of 1.75 % and a sigma of 0.38 % over
+the eight samples. HD2 followed the DC offset at s2, the output stage's
+input, more closely than the offset at the output. The offset was split by
+operating points of the core at typical with the kit's mismatch switched off
+(mm_ok=0) in every block but one, or every device group but one. The output
+offset was 125 to 137 mV rms (16 seeds). The input stage gave 95 mV of it,
+the interstage 47 mV and the output stage 27 mV (8 seeds each). In the input
+stage the pair gave 50 mV, EF1's sink 48 mV and EF1 43 mV, then the sink and
+level-shift resistors 20 and 15 mV. The sink's current mismatch lands on the
+0.3 V level-shift resistor almost one for one, because both resistors drop
+0.3 V. The split tails gave only 6 mV in the input stage and 8 mV in the
+interstage, though in the output stage the tails (18 mV) matched the pair.
+
+The kit draws npn13G2 mismatch as 10 % of area for each instance, so a device
+made of separate Nx=1 units averages its units' draws. EF1, its sink, the
+input pair and its tails are now three units each, EF2 and its sink four, and
+the interstage pair and its tails six. The level-shift and EF1 sink resistors
+have four times the area. The input stage's share fell to 59 mV rms and the
+interstage's to 21 mV (12 seeds), and the output offset to 91 mV rms. Over
+the eight sign-off samples THD now has a mean of 1.41 %, a sigma of 0.45 %
+and a worst of 2.22 %. Splitting cost 0.6 GHz of bandwidth at slow_cold and
+85 C. Runs: operating points of the core at typical, seeds 1 to 16; thd at
+typical with 8 samples; make signal-offset for 30 samples.
+
+1.8 Resistors at the current limit at fast_hot
+----------------------------------------------
+
+The operating point of the whole core at fast_hot, driver and test mode on,
+put ten rppd resistors of the input stage and the interstage at 93 % of the
+process limit of 1.2 mA/um, and the EF3 damping resistors (rsil, 8 um) at
+6.74 mA, 98 % of their 23 contacts at 0.3 mA. The model's own jmax warnings
+use defaults and come mostly from gmin stepping, so they were not used. The
+rppd resistors of the first two stages were widened at equal value to 74 %
+or less. In this revision the output stage's damping, sink and collector
+resistors still run at 93 to 98 %. Widened at equal value (damping to 12 um,
+the others to 8 um) they come to 64 and 70 %, and the worst resistor of the
+core to 74 %. Run: make signal-density, with and without that change.
+
+1.9 Sdd21 rise near 70 GHz
+--------------------------
+
+At fast_hot and -20 C, Sdd21 fell to 14.1 dB at 50 GHz and rose to 15.2 dB at
+71 GHz, so the bandwidth read 76.6 GHz, and the least mu (1.069 at 71 GHz)
+sat on the same feature. The differential voltage at the output stage's bases
+fell smoothly through that band, so the rise came from the output network.
+With the peaking coil shorted the voltage at the modulator had no rise. Above
+about 40 GHz the coil and its winding capacitance make the back-termination
+a high impedance, which leaves the output node, the bump and the electrode
+undamped. A 100 ohm rppd across each coil removes the rise, and the coil went
+from 200 to 220 pH to win back part of the bandwidth that the damping costs.
+At fast_hot and -20 C the least mu is now 1.189 at 53 GHz, and it is 1.168
+or more at every corner and temperature on the schematic. With 20 fF added at
+each EF3 emitter and 50 fF at each output, as an allowance for extraction,
+it is 1.130 or more. Runs: sparam at every corner and temperature, with and
+without the added capacitance.
+
 2 Bias and start-up
 ===================
 

@@ -41,7 +41,8 @@ signal-density: build
 # ------------------------------------------------------------------------------
 
 # A bench that fails at a crossing is recorded as failed and the rest go on,
-# so the record is whole. The target itself fails if any run did.
+# so the record is whole. The target itself fails if any run did. sig_poles
+# prints its poles as text lines, which are copied into the record.
 signal-crossings: build
 	@mkdir -p $(SIGNAL_OUT)/crossed
 	@rm -f $(SIGNAL_OUT)/crossings.txt
@@ -52,5 +53,6 @@ signal-crossings: build
 	  if signoff sim -j $(SIGNAL_JOBS) $(CROSSED_CONFIG) $$bench --corner $$corner --out $$out > $$out.log 2>&1; \
 	  then grep -h "^$$bench $$corner" $$out.log >> $(SIGNAL_OUT)/crossings.txt \
 	       || { echo "$$bench $$corner: ran, printed no figures" >> $(SIGNAL_OUT)/crossings.txt; status=1; }; \
+	       grep -h "^node " $$out/spec/$$bench/$$corner/run.log 2>/dev/null | sed "s/^/    /" >> $(SIGNAL_OUT)/crossings.txt; \
 	  else echo "$$bench $$corner: FAILED: $$(grep -h "^$$bench $$corner" $$out.log | head -1)" >> $(SIGNAL_OUT)/crossings.txt; status=1; fi; \
 	done; done; cat $(SIGNAL_OUT)/crossings.txt; exit $$status
