@@ -94,10 +94,14 @@ input pair and its tails are now three units each, EF2 and its sink four, and
 the interstage pair and its tails six. The level-shift and EF1 sink resistors
 have four times the area. The input stage's share fell to 59 mV rms and the
 interstage's to 21 mV (12 seeds), and the output offset to 91 mV rms. Over
-the eight sign-off samples THD now has a mean of 1.41 %, a sigma of 0.45 %
-and a worst of 2.22 %. Splitting cost 0.6 GHz of bandwidth at slow_cold and
-85 C. Runs: operating points of the core at typical, seeds 1 to 16; thd at
-typical with 8 samples; make signal-offset for 30 samples.
+the eight sign-off samples THD now has a mean of 1.34 %, a sigma of 0.38 %
+and a worst of 1.99 %. Over 30 samples the mean is 1.32 %, the sigma 0.38 %
+and the mean plus 3 sigma 2.45 %, and the worst sample reads 2.68 % (sample
+13, HD2 at -32 dBc with a 211 mV output offset), so the 3 % limit is kept in
+every sample but with little room in the tail. The output offset has a mean
+of -16 mV and a sigma of 79 mV. Splitting cost 0.6 GHz of bandwidth at
+slow_cold and 85 C. Runs: operating points of the core at typical, seeds 1
+to 16; thd at typical with 8 samples; make signal-offset (30 samples).
 
 1.8 Resistors at the current limit at fast_hot
 ----------------------------------------------
