@@ -51,6 +51,7 @@ save all @q.xdut.xcore.xout.xqtpa.qnpn13g2[ic] @q.xdut.xcore.xout.xqsefp.qnpn13g
 + @q.xdut.xcore.xinput.xqstp.qnpn13g2[ic] @q.xdut.xcore.xinput.xqsefp.qnpn13g2[ic]
 + @n.xdut.xcore.xdet.xswitch.xmsw.nsg13_hv_pmos[ids]
 + @q.xdut.xcore.xdet.xpeak.xqbp.qnpn13g2[ic] @q.xdut.xcore.xdet.xpeak.xqbn.qnpn13g2[ic]
++ @n.xdut.xcore.xbias.xmpd.nsg13_hv_pmos[ids]
 tran 10p 40n 0 10p
 let pvcc  = -v(vcc) * i(vcc)
 let pcore = -v(vdd_core) * i(vcore)
@@ -75,11 +76,19 @@ echo "branch EF2 side      $&i_ef2 mA, plan 4"
 echo "branch input tail    $&i_input mA, plan 3"
 echo "branch EF1 side      $&i_ef1 mA, plan 3"
 
-* detector draw from vcc with test mode off: switch and input buffers
+* detector draw from vcc with test mode off: switch, input buffers and the
+* vbd branch of the bias
 let i_switch = abs(@n.xdut.xcore.xdet.xswitch.xmsw.nsg13_hv_pmos[ids][length(time)-1])
 let i_buffer = abs(@q.xdut.xcore.xdet.xpeak.xqbp.qnpn13g2[ic][length(time)-1])
 + + abs(@q.xdut.xcore.xdet.xpeak.xqbn.qnpn13g2[ic][length(time)-1])
-let i_detector = (i_switch + i_buffer) * 1e6
+let i_vbd    = abs(@n.xdut.xcore.xbias.xmpd.nsg13_hv_pmos[ids][length(time)-1])
+let i_switch_ua = i_switch * 1e6
+let i_buffer_ua = i_buffer * 1e6
+let i_vbd_ua    = i_vbd * 1e6
+let i_detector  = (i_switch + i_buffer + i_vbd) * 1e6
+echo "detector switch      $&i_switch_ua uA"
+echo "detector buffers     $&i_buffer_ua uA"
+echo "detector vbd branch  $&i_vbd_ua uA"
 echo "detector_off_ua = $&i_detector"
 .endc
 .end

@@ -11,12 +11,14 @@
 + sim_args=["$ROOT/build/rtl/swing_seq.vvp"]
 
 * Differential EMF amplitude for a given output swing. The source halves it
-* into the 50 ohm terminations, and gain_est is the 250 MHz voltage gain from
-* the input pins (6.0 at typ). The readings are judged against the measured
-* output, so the estimate only has to land the swings near 0.5 and 1.0 Vppd.
-.param gain_est = 6.0
-.param emf_low  = {0.5 / gain_est}
-.param emf_high = {1.0 / gain_est}
+* into the 50 ohm terminations. The gains are the 250 MHz voltage gains from
+* the EMF to the output swing at 0.5 and 1.0 Vppd at each corner (det_drive
+* block bench), and the corner is told by its supply. They land both swings
+* within 3 %, and the readings are judged against the measured output.
+.param gain_low  = {vdd < 3.2 ? 5.41 : (vdd > 3.4 ? 6.44 : 5.98)}
+.param gain_high = {vdd < 3.2 ? 5.29 : (vdd > 3.4 ? 6.23 : 5.81)}
+.param emf_low   = {0.5 / gain_low}
+.param emf_high  = {1.0 / gain_high}
 
 * supplies and reference
 vvcc    vcc      0 {vdd}
@@ -24,7 +26,7 @@ vcore   vdd_core 0 {vdd_core}
 xiref   vcc iref 0 iref_reference
 
 * tone: 0.5, 1.0, then 0.5 Vppd out, 2 ns amplitude ramps
-vamp    amp 0 pwl 0 {emf_low} 240n {emf_low} 242n {emf_high} 440n {emf_high} 442n {emf_low}
+vamp    amp 0 pwl 0 {emf_low} 290n {emf_low} 292n {emf_high} 540n {emf_high} 542n {emf_low}
 bemfp   emfp 0 v = v(vcc) + v(amp) * sin(2 * pi * 250e6 * time) / 2
 bemfn   emfn 0 v = v(vcc) - v(amp) * sin(2 * pi * 250e6 * time) / 2
 xsrcp   emfp srcp source_side
@@ -38,14 +40,14 @@ xbumpon modn outn 0 bump_pad
 xmodp   modp vcc modulator
 xmodn   modn vcc modulator
 
-* tester: 100 MHz clock, rising edges at 5 ns + k 10 ns, start sampled at 55, 255, 455 ns
+* tester: 100 MHz clock, rising edges at 5 ns + k 10 ns, start sampled at 55, 305, 555 ns
 vclk    clk     0 pulse 0 {vdd_core} 4.975n 50p 50p 4.95n 10n
 vrst    rst_n   0 pwl 0 0 3n 0 3.05n {vdd_core}
 ven     en      0 {vdd_core}
 vtest   test_en 0 pwl 0 0 10n 0 10.05n {vdd_core}
 vstart  start   0 pwl 0 0 51n 0 51.05n {vdd_core} 59n {vdd_core} 59.05n 0
-+ 251n 0 251.05n {vdd_core} 259n {vdd_core} 259.05n 0
-+ 451n 0 451.05n {vdd_core} 459n {vdd_core} 459.05n 0
++ 301n 0 301.05n {vdd_core} 309n {vdd_core} 309.05n 0
++ 551n 0 551.05n {vdd_core} 559n {vdd_core} 559.05n 0
 
 xdut vcc vdd_core 0 inp inn outp outn iref en test_en clk rst_n start
 + code4 code3 code2 code1 code0 done dhowdriver
@@ -57,7 +59,7 @@ xdut vcc vdd_core 0 inp inn outp outn iref en test_en clk rst_n start
 .control
 set num_threads=1
 save v(outp) v(outn) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd_core)
-tran 100p 650n
+tran 100p 800n
 
 let half = v(vdd_core)[0] / 2
 let swing = v(outp) - v(outn)
@@ -78,8 +80,8 @@ let amplitude_1 = swing_max_1 - swing_min_1
 echo 1 $&code_1 $&amplitude_1 >> readings.dat
 
 * reading 2, 1.0 Vppd
-meas tran swing_max_2 max swing from=300n to=435n
-meas tran swing_min_2 min swing from=300n to=435n
+meas tran swing_max_2 max swing from=350n to=485n
+meas tran swing_min_2 min swing from=350n to=485n
 meas tran t_done_2 when v(done)=$&half rise=2
 let t_read = t_done_2 + 2n
 meas tran c4_2 find v(code4) at=$&t_read
@@ -92,8 +94,8 @@ let amplitude_2 = swing_max_2 - swing_min_2
 echo 2 $&code_2 $&amplitude_2 >> readings.dat
 
 * reading 3, 0.5 Vppd after the high swing
-meas tran swing_max_3 max swing from=500n to=635n
-meas tran swing_min_3 min swing from=500n to=635n
+meas tran swing_max_3 max swing from=600n to=735n
+meas tran swing_min_3 min swing from=600n to=735n
 meas tran t_done_3 when v(done)=$&half rise=3
 let t_read = t_done_3 + 2n
 meas tran c4_3 find v(code4) at=$&t_read

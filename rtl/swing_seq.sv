@@ -16,13 +16,13 @@ module swing_seq (
   output logic       det_rst
 );
 
-  localparam logic [4:0] FirstStrobe = 5'd10;
-  localparam logic [4:0] LastStep    = 5'd19;
+  localparam logic [4:0] LastStep = 5'd23;
 
   logic [4:0] step;
   logic [4:0] step_next;
   logic [2:0] bit_index;
   logic       strobe_now;
+  logic       strobe_next;
 
   // schedule
   always_comb begin
@@ -34,8 +34,24 @@ module swing_seq (
       step_next = step;
   end
 
-  assign strobe_now = step >= FirstStrobe && step < LastStep && !step[0];
-  assign bit_index  = 3'(4 - ((step - FirstStrobe) >> 1));
+  // Strobes every third cycle from cycle 10, so each trial code has two
+  // cycles to settle in the ladder and the hold nodes before its strobe.
+  function automatic logic is_strobe(input logic [4:0] cycle);
+    return cycle == 5'd10 || cycle == 5'd13 || cycle == 5'd16 || cycle == 5'd19 || cycle == 5'd22;
+  endfunction
+
+  always_comb begin
+    case (step)
+      5'd10:   bit_index = 3'd4;
+      5'd13:   bit_index = 3'd3;
+      5'd16:   bit_index = 3'd2;
+      5'd19:   bit_index = 3'd1;
+      default: bit_index = 3'd0;
+    endcase
+  end
+
+  assign strobe_now  = is_strobe(step);
+  assign strobe_next = is_strobe(step_next);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -54,11 +70,14 @@ module swing_seq (
       step    <= step_next;
       done    <= step_next == LastStep;
       det_rst <= step_next == 5'd1 || step_next == 5'd2;
-      cmp_clk <= step_next >= FirstStrobe && step_next < LastStep && !step_next[0];
+      cmp_clk <= strobe_next;
 
-      // The MSB trial is applied from cycle 1, so the ladder has settled
-      // before its strobe in cycle 10.
+      // The MSB trial is applied at the end of cycle 7, two cycles before its
+      // strobe like every other trial, so that each strobe follows a code
+      // change by the same time and sees the same tap-tree kick.
       if (start)
+        code <= 5'b00000;
+      else if (step == 5'd7)
         code <= 5'b10000;
       else if (strobe_now) begin
         code[bit_index] <= cmp;

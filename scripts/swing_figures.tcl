@@ -8,6 +8,7 @@ set swing_base_v  0.35
 set swing_span_v  0.95
 set top_code      31
 set reading_count 3
+set target_swings {0.5 1.0 0.5}
 
 # ------------------------------------------------------------------------------
 # Readings
@@ -63,6 +64,17 @@ proc reading_error_pct {reading} {
     return [expr {([code_swing $code] - $amplitude) / $amplitude * 100.0}]
 }
 
+# Largest distance of a measured swing from the swing the bench aims at.
+proc drive_error_pct {readings} {
+    global target_swings
+    set worst 0.0
+    foreach reading $readings target $target_swings {
+        set amplitude [lindex $reading 1]
+        set worst [expr {max($worst, abs($amplitude - $target) / $target * 100.0)}]
+    }
+    return $worst
+}
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -78,7 +90,8 @@ if {[info script] eq $::argv0} {
             error_high_pct [expr {abs($second)}] \
             code_1         [lindex $readings 0 0] \
             code_2         [lindex $readings 1 0] \
-            code_3         [lindex $readings 2 0]]
+            code_3         [lindex $readings 2 0] \
+            drive_error_pct [drive_error_pct $readings]]
         puts [format "reading errors: %+.2f %%, %+.2f %%, %+.2f %%" {*}$errors]
     }
 }

@@ -10,8 +10,9 @@ xswitch vcc gnd on_b vcc_det det_switch
 
 * peak detector, ladder and comparator
 xpeak   vcc vcc_det gnd outp outn det_pk det_ref rst_h vbd peak_detector
-xladder vcc_det gnd det_pk lad b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 vbd threshold_ladder
-xcmp    vcc_det vdd_core gnd lad det_ref clk_h cmp comparator
+xladder vcc_det gnd det_pk lad b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 vbd det_ref ref
++ threshold_ladder
+xcmp    vcc_det vdd_core gnd lad ref clk_h cmp comparator
 
 * controls up to vcc_det
 xup4    vdd_core vcc_det gnd code4   b4    bb4    level_up

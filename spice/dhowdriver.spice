@@ -22,7 +22,7 @@ xen_up   vdd_core vcc gnd en en_h en_hb level_up
 xtest_up vdd_core vcc gnd test_en test_h test_hb level_up
 
 * bias
-xbias vcc gnd iref en_h vbn vbt vbd vcas1 vcas2 vcas3 bias
+xbias vcc gnd iref en_h test_hb vbn vbt vbd vcas1 vcas2 vcas3 bias
 
 * signal path
 xinput vcc gnd inp inn s1p s1n vbn vcas1 input_stage

@@ -74,6 +74,26 @@ test swing-2.3 {high reading kept apart from the low ones} -body {
 } -result ""
 
 # ------------------------------------------------------------------------------
+# Drive level
+# ------------------------------------------------------------------------------
+
+# 0.485 is 3 % below 0.5 and 1.02 is 2 % above 1.0.
+test swing-4.1 {drive error from the first low reading} -body {
+    set figures [swing_figures [readings_folder drive_first "1 4 0.485\n2 20 1.02\n3 4 0.5\n"]]
+    testing::misses $figures {drive_error_pct 3.0 0.001}
+} -result ""
+
+test swing-4.2 {drive error from the high reading} -body {
+    set figures [swing_figures [readings_folder drive_high "1 4 0.5\n2 20 0.94\n3 4 0.51\n"]]
+    testing::misses $figures {drive_error_pct 6.0 0.001}
+} -result ""
+
+test swing-4.3 {drive error from the last low reading} -body {
+    set figures [swing_figures [readings_folder drive_last "1 4 0.5\n2 20 1.0\n3 4 0.52\n"]]
+    testing::misses $figures {drive_error_pct 4.0 0.001}
+} -result ""
+
+# ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
 

@@ -47,12 +47,16 @@ module swing_seq_tb;
     target = value;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
-    for (int cycle = 1; cycle <= 22; cycle++) begin
+    for (int cycle = 1; cycle <= 26; cycle++) begin
       check($sformatf("det_rst in cycle %0d", cycle), det_rst == (cycle == 1 || cycle == 2));
       check($sformatf("cmp_clk in cycle %0d", cycle),
-            cmp_clk == (cycle >= 10 && cycle <= 18 && cycle % 2 == 0));
-      check($sformatf("done in cycle %0d", cycle), done == (cycle >= 19));
-      if (cycle >= 19)
+            cmp_clk == (cycle >= 10 && cycle <= 22 && (cycle - 10) % 3 == 0));
+      check($sformatf("done in cycle %0d", cycle), done == (cycle >= 23));
+      if (cycle <= 7)
+        check($sformatf("no trial before cycle 8, cycle %0d", cycle), code == 5'b00000);
+      else if (cycle <= 10)
+        check($sformatf("MSB trial in cycle %0d", cycle), code == 5'b10000);
+      if (cycle >= 23)
         check($sformatf("code %0d for target %0d", code, value), code == 5'(value));
       @(negedge clk);
     end

@@ -9,6 +9,7 @@ C {iopin.sym} -1200 -600 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -1200 -570 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -1200 -540 0 0 {name=p3 lab=iref}
 C {ipin.sym} -1200 -510 0 0 {name=p4 lab=en_h}
+C {ipin.sym} -1200 -300 0 0 {name=p11 lab=test_hb}
 C {opin.sym} -1200 -480 0 0 {name=p5 lab=vbn}
 C {opin.sym} -1200 -450 0 0 {name=p6 lab=vbt}
 C {opin.sym} -1200 -420 0 0 {name=p7 lab=vbd}
@@ -277,7 +278,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} -300 270 0 0 {name=l65 sig_type=std_logic lab=db}
+C {lab_pin.sym} -300 270 0 0 {name=l65 sig_type=std_logic lab=dg}
 C {lab_pin.sym} -300 330 0 0 {name=l66 sig_type=std_logic lab=vbd}
 T {12k lifts MPD drain to match MP0} -280 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 450 0 0 {name=MD
@@ -306,6 +307,32 @@ C {lab_pin.sym} -320 600 0 0 {name=l72 sig_type=std_logic lab=en_hb}
 C {lab_pin.sym} -280 630 0 1 {name=l73 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} -280 600 0 1 {name=l74 sig_type=std_logic lab=gnd}
 T {clamps vbd in power-down} -260 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -150 225 0 0 {name=MDSW
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -130 195 0 1 {name=l300 sig_type=std_logic lab=db}
+C {lab_pin.sym} -170 225 0 0 {name=l301 sig_type=std_logic lab=test_hb}
+C {lab_pin.sym} -130 255 0 1 {name=l302 sig_type=std_logic lab=dg}
+C {lab_pin.sym} -130 225 0 1 {name=l303 sig_type=std_logic lab=vcc}
+T {opens the vbd branch while test mode is off} -110 165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -150 600 0 0 {name=MVBDTOFF
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -130 570 0 1 {name=l304 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} -170 600 0 0 {name=l305 sig_type=std_logic lab=test_hb}
+C {lab_pin.sym} -130 630 0 1 {name=l306 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -130 600 0 1 {name=l307 sig_type=std_logic lab=gnd}
+T {clamps vbd with test mode off} -110 540 0 0 0.2 0.2 {}
 
 T {vbn replica} -60 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MPN

@@ -13,30 +13,56 @@ C {ipin.sym} -600 -650 0 0 {name=p6 lab=clk_h}
 C {opin.sym} -600 -620 0 0 {name=p7 lab=cmp}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MIP
 l=2u
-w=25u
-ng=5
+w=50u
+ng=10
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l8 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 20 -30 0 0 {name=l8 sig_type=std_logic lab=qa}
 C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l10 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 20 0 0 0 {name=l11 sig_type=std_logic lab=gnd}
-T {50 um2 thick-oxide input: 1.4 mV pair sigma, no junction on inp} 40 -20 0 0 0.2 0.2 {}
+T {100 um2 thick-oxide input: 1.0 mV pair sigma, no junction on inp} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MIN
 l=2u
-w=25u
-ng=5
+w=50u
+ng=10
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 0 0 {name=l12 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 320 -30 0 0 {name=l12 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 280 0 0 0 {name=l13 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 30 0 0 {name=l14 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 320 0 0 0 {name=l15 sig_type=std_logic lab=gnd}
 T {matches MIP} 340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MKP
+l=0.45u
+w=10u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -130 0 0 {name=l200 sig_type=std_logic lab=pa}
+C {lab_pin.sym} -20 -100 0 0 {name=l201 sig_type=std_logic lab=vcc_det}
+C {lab_pin.sym} 20 -70 0 0 {name=l202 sig_type=std_logic lab=qa}
+C {lab_pin.sym} 20 -100 0 0 {name=l203 sig_type=std_logic lab=gnd}
+T {cascode: keeps the latch kickback off inp and the Miller load off lad} 40 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=MKN
+l=0.45u
+w=10u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -130 0 0 {name=l204 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 280 -100 0 0 {name=l205 sig_type=std_logic lab=vcc_det}
+C {lab_pin.sym} 320 -70 0 0 {name=l206 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 320 -100 0 0 {name=l207 sig_type=std_logic lab=gnd}
+T {matches MKP} 340 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 150 200 0 0 {name=RT
 w=1e-6
 l=104.20e-6
@@ -51,7 +77,7 @@ C {lab_pin.sym} 150 230 0 0 {name=l17 sig_type=std_logic lab=gnd}
 T {27 kohm tail, about 40 uA} 190 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RLP
 w=1e-6
-l=30.68e-6
+l=61.36e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -60,10 +86,10 @@ m=1
 }
 C {lab_pin.sym} 0 -230 0 0 {name=l18 sig_type=std_logic lab=vcc_det}
 C {lab_pin.sym} 0 -170 0 0 {name=l19 sig_type=std_logic lab=pa}
-T {8 kohm load: gain near 3 keeps the Miller load small} 40 -220 0 0 0.2 0.2 {}
+T {16 kohm load: gain near 3 divides the latch offset} 40 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RLN
 w=1e-6
-l=30.68e-6
+l=61.36e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -87,9 +113,9 @@ C {lab_pin.sym} 1020 330 0 0 {name=l24 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1020 300 0 0 {name=l25 sig_type=std_logic lab=gnd}
 T {latch tail} 1040 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MSA1
-l=1u
-w=10u
-ng=2
+l=2u
+w=20u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -98,11 +124,11 @@ C {lab_pin.sym} 920 70 0 0 {name=l26 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 880 100 0 0 {name=l27 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 920 130 0 0 {name=l28 sig_type=std_logic lab=st}
 C {lab_pin.sym} 920 100 0 0 {name=l29 sig_type=std_logic lab=gnd}
-T {10 um2 latch input, offset divided by the preamplifier gain} 940 80 0 0 0.2 0.2 {}
+T {40 um2 latch input, 1.6 mV pair sigma before the preamplifier gain} 940 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=MSA2
-l=1u
-w=10u
-ng=2
+l=2u
+w=20u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

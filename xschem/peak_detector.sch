@@ -198,7 +198,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2000 -30 0 0 {name=l62 sig_type=std_logic lab=det_pk}
 C {lab_pin.sym} 2000 30 0 0 {name=l63 sig_type=std_logic lab=gnd}
-T {2 x 2 pF hold: 5 ns settling time constant at 20 uA} 2040 -20 0 0 0.2 0.2 {}
+T {2 x 2 pF hold: 1.3 ns settling time constant at the ladder's 83 uA} 2040 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=MXP
 l=0.45u
 w=2u
@@ -270,7 +270,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3200 -30 0 0 {name=l82 sig_type=std_logic lab=det_ref}
 C {lab_pin.sym} 3200 30 0 0 {name=l83 sig_type=std_logic lab=gnd}
-T {3 x 2 pF, same time constant at 30 uA} 3240 -20 0 0 0.2 0.2 {}
+T {3 x 2 pF, same time constant at 124 uA} 3240 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3400 200 0 0 {name=MXR
 l=0.45u
 w=2u
@@ -297,7 +297,7 @@ C {lab_pin.sym} 3380 350 0 0 {name=l89 sig_type=std_logic lab=vbd}
 C {lab_pin.sym} 3420 380 0 0 {name=l90 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 3420 350 0 0 {name=l91 sig_type=std_logic lab=gnd}
 T {150 uA, 1.5 times the peak-side reset} 3440 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 600 0 0 {name=MR[2:0]
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 600 0 0 {name=MR[11:0]
 l=8u
 w=8u
 ng=1
@@ -309,7 +309,7 @@ C {lab_pin.sym} 3020 570 0 0 {name=l92 sig_type=std_logic lab=det_ref}
 C {lab_pin.sym} 2980 600 0 0 {name=l93 sig_type=std_logic lab=vbd}
 C {lab_pin.sym} 3020 630 0 0 {name=l94 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 3020 600 0 0 {name=l95 sig_type=std_logic lab=gnd}
-T {3 square 64 um2 sinks: 30 uA, 1.5 times the ladder, 0.9 mV Vth sigma each} 3040 580 0 0 0.2 0.2 {}
+T {12 square 64 um2 sinks: 124 uA, 1.5 times the ladder, 0.9 mV Vth sigma each} 3040 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3600 0 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 0 {name=l96 sig_type=std_logic lab=det_ref}
 C {lab_pin.sym} 3600 30 0 0 {name=l97 sig_type=std_logic lab=gnd}

@@ -10,6 +10,7 @@ vsup   vsup  0 {vdd}
 vam    vsup  vcc 0
 vload  vsup  vcc_load 0
 ven    en_h  0 {vdd}
+vtest  test_hb 0 0
 
 * platform reference: 1.2 V across 12k rppd, copied into iref from vcc
 vref   ref_a 0 1.2
@@ -19,7 +20,7 @@ fref   vsup  iref vrefm 1
 xpad   iref  0 cparasitic C=100f
 
 * device and its load
-xdut   vcc 0 iref en_h vbn vbt vbd vcas1 vcas2 vcas3 bias
+xdut   vcc 0 iref en_h test_hb vbn vbt vbd vcas1 vcas2 vcas3 bias
 xsink  vcc_load 0 vbn vbt vbd vcas1 vcas2 vcas3 coln colt mon_n mon_t mon_d bias_sinks
 
 * monitored sinks at the collector levels of the driver

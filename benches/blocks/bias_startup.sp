@@ -44,7 +44,8 @@ xpad   iref     0 cparasitic C=100f
 vam    vsup     vcc 0
 vload  vsup     vcc_load 0
 xen    vdd_core vcc 0 en en_h en_hb level_up
-xdut   vcc 0 iref en_h vbn vbt vbd vcas1 vcas2 vcas3 bias
+vtest  test_hb  0 0
+xdut   vcc 0 iref en_h test_hb vbn vbt vbd vcas1 vcas2 vcas3 bias
 xsink  vcc_load 0 vbn vbt vbd vcas1 vcas2 vcas3 vsup_n vsup_t mon_n mon_t mon_d bias_sinks
 
 vcoln  vsup_n   0 dc 1.2 pwl 0 0 {t_vcc} {vdd - 2.1}

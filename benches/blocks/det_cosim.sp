@@ -5,6 +5,10 @@
 
 .include spice/swing_seq.spice
 
+* sequencer image for the co-simulation
+.model seq_logic d_cosim simulation="ivlng" delay=100e-12
++ sim_args=["$ROOT/build/rtl/swing_seq.vvp"]
+
 * tester side, 100 MHz with 50 ps edges
 vcore   vdd_core 0 {vdd_core}
 vclk    clk      0 pulse 0 {vdd_core} 5n 50p 50p 4.95n 10n

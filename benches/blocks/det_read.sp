@@ -6,6 +6,10 @@
 .include spice/detector.spice
 .include spice/swing_seq.spice
 
+* sequencer image for the co-simulation
+.model seq_logic d_cosim simulation="ivlng" delay=100e-12
++ sim_args=["$ROOT/build/rtl/swing_seq.vvp"]
+
 * supplies and the vbd reference
 vvcc    vcc      0 {vdd}
 vcore   vdd_core 0 {vdd_core}
@@ -13,7 +17,7 @@ ivbd    vcc vbd 10u
 xvbd    vbd vbd 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 
 * output stand-in: 25 ohm per side at vcc - 0.5 V, 0.5, 1.0, then 0.5 Vppd
-vamp    amp  0 pwl 0 0.125 240n 0.125 242n 0.25 440n 0.25 442n 0.125
+vamp    amp  0 pwl 0 0.125 290n 0.125 292n 0.25 540n 0.25 542n 0.125
 bemfp   emfp 0 v = v(vcc) - 0.5 + v(amp) * sin(2 * pi * 250e6 * time)
 bemfn   emfn 0 v = v(vcc) - 0.5 - v(amp) * sin(2 * pi * 250e6 * time)
 rsp     emfp outp 25
@@ -24,8 +28,8 @@ vclk    clk     0 pulse 0 {vdd_core} 4.975n 50p 50p 4.95n 10n
 vrst    rst_n   0 pwl 0 0 3n 0 3.05n {vdd_core}
 vtest   test_en 0 pwl 0 0 10n 0 10.05n {vdd_core}
 vstart  start   0 pwl 0 0 51n 0 51.05n {vdd_core} 59n {vdd_core} 59.05n 0
-+ 251n 0 251.05n {vdd_core} 259n {vdd_core} 259.05n 0
-+ 451n 0 451.05n {vdd_core} 459n {vdd_core} 459.05n 0
++ 301n 0 301.05n {vdd_core} 309n {vdd_core} 309.05n 0
++ 551n 0 551.05n {vdd_core} 559n {vdd_core} 559.05n 0
 
 * device
 xtest   vdd_core vcc 0 test_en test_h test_hb level_up
@@ -38,15 +42,15 @@ xseq    vdd_core 0 clk rst_n test_en start cmp code4 code3 code2 code1 code0 don
 set num_threads=1
 save v(xdet.det_pk) v(xdet.det_ref) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(vdd_core)
-tran 100p 650n
+tran 100p 800n
 
 let half = v(vdd_core)[0] / 2
 let diff = v(xdet.det_pk) - v(xdet.det_ref)
 
 * settled detector output before each done
-meas tran law_1 avg diff from=200n to=235n
-meas tran law_2 avg diff from=400n to=435n
-meas tran law_3 avg diff from=600n to=635n
+meas tran law_1 avg diff from=250n to=285n
+meas tran law_2 avg diff from=500n to=535n
+meas tran law_3 avg diff from=750n to=785n
 
 * codes 2 ns after each done edge
 meas tran t_done_1 when v(done)=$&half rise=1
