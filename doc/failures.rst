@@ -164,6 +164,61 @@ itself must shrink (comparator auto-zero or larger matched devices), and the
 missing code 5 points at the comparator or the ladder between trials. Run:
 the whole sign-off run of the configuration, testmode with samples.
 
+3.6 Missing and narrow codes
+----------------------------
+
+The transfer curve of the read chain at typical (16 plus 16 readings from 0.335
+to 1.311 Vppd, edges from the strobe margins) gave codes 0, 0, 1, 2, 3, 4, 6,
+6, 7, 8, 10, 12 and so on, with code widths from 0.15 to 2.2 LSB and code 23
+missing. Three causes were found in the waveforms of one reading. The strobe
+pulled lad down by about 37 mV through the input pair's gate-drain capacitance
+while det_ref, on its 6 pF hold, stayed put, so the comparator switched at
+lad - det_ref = -22.7 mV, an offset that the earlier refit of R0 had absorbed.
+The hold node and the ladder's filter node recovered from the charge that the
+tap tree and the comparator input draw at each code change with 4 to 6 ns time
+constants (20 uA of hold current on 4 pF), and the 8.4 kohm string charged the
+comparator input with a similar time constant, so lad was still 4 to 5 mV
+(0.7 LSB) from its final value at the strobe, by an amount that depended on the
+trial before. Each trial had one 10 ns cycle to settle.
+
+The input pair is now cascoded and a matched rppd string feeds the ref input,
+which took the threshold to 0.7 mV. The ladder runs at 83 uA through
+resistors and switches scaled by four, which makes it the hold current too
+(1.3 ns), the filter capacitor is 2 pF, and the sequencer gives every trial,
+the MSB included, two cycles before its strobe (done at cycle 23). The coarse
+curve then had no missing code and widths from 0.44 to 1.55 LSB, with the MSB
+edge 0.7 LSB off the line because its trial alone had been applied from cycle
+1. The MSB trial now starts at the end of cycle 7 like the others, and the
+step resistors were lengthened by 4.4 % and R0 cut to 0.79 kohm to put the
+edges on the code law. Runs: make transfer (scripts/transfer_curve.tcl) and
+the det_diag block bench.
+
+3.7 Comparator offset under mismatch
+------------------------------------
+
+The 50 um2 input pair (1.4 mV pair sigma) with a preamplifier gain near 1.5
+left the 10 um2 latch pair's 3.1 mV almost undivided, about 2.1 mV sigma in
+all, a third of an LSB. The input pair is 100 um2, its loads 16 kohm and the
+latch pair 40 um2. Run: det_offset block bench and testmode with eight
+samples.
+
+3.8 Detector bias on in normal mode
+-----------------------------------
+
+The vbd branch of the bias ran whenever en was 1. A pMOS switch in the branch
+and a clamp on vbd now follow test_hb, so nothing of the detector draws from
+vcc with test_en at 0. Run: power prints detector_off_ua.
+
+3.9 Test-mode drive off at the corners
+--------------------------------------
+
+testmode set its input from a fixed 250 MHz gain of 6.0, so slow_cold drove
+0.45 and 0.88 Vppd. The det_drive block bench measured the gain from the EMF
+to the output at both swings and each corner (5.98 and 5.81 at typ, 5.41 and
+5.29 at slow_cold, 6.44 and 6.23 at fast_hot), and testmode and testmode_probe
+take their level from these. They print drive_error_pct. Run: det_drive at
+each corner.
+
 4 Logic
 =======
 
