@@ -47,8 +47,8 @@ xmn  mn vcc modulator
 set num_threads=1
 option numdgt=8
 save all @q.xdut.xcore.xout.xqtpa.qnpn13g2[ic] @q.xdut.xcore.xout.xqsefp.qnpn13g2[ic]
-+ @q.xdut.xcore.xinter.xqstp.qnpn13g2[ic] @q.xdut.xcore.xinter.xqsefp.qnpn13g2[ic]
-+ @q.xdut.xcore.xinput.xqstp.qnpn13g2[ic] @q.xdut.xcore.xinput.xqsefp.qnpn13g2[ic]
++ @n.xdut.xcore.xinter.xrstp.nr1[ibody] @n.xdut.xcore.xinter.xrsefp.nr1[ibody]
++ @n.xdut.xcore.xinput.xrstp.nr1[ibody] @n.xdut.xcore.xinput.xrsefp.nr1[ibody]
 + @n.xdut.xcore.xdet.xswitch.xmsw.nsg13_hv_pmos[ids]
 + @q.xdut.xcore.xdet.xpeak.xqbp.qnpn13g2[ic] @q.xdut.xcore.xdet.xpeak.xqbn.qnpn13g2[ic]
 tran 10p 40n 0 10p
@@ -61,13 +61,14 @@ echo "supply_mw = $&supply"
 let icc = pvcc_avg / v(vcc)[0] * 1000
 echo "vcc_ma = $&icc"
 
-* branch currents against the plan, mA
+* branch currents against the plan, mA. The first two stages' sinks are built
+* from separate units, so their emitter resistors' currents are read instead.
 let i_out_tail  = @q.xdut.xcore.xout.xqtpa.qnpn13g2[ic][length(time)-1] * 1000
 let i_ef3       = @q.xdut.xcore.xout.xqsefp.qnpn13g2[ic][length(time)-1] * 1000
-let i_inter     = @q.xdut.xcore.xinter.xqstp.qnpn13g2[ic][length(time)-1] * 1000
-let i_ef2       = @q.xdut.xcore.xinter.xqsefp.qnpn13g2[ic][length(time)-1] * 1000
-let i_input     = @q.xdut.xcore.xinput.xqstp.qnpn13g2[ic][length(time)-1] * 1000
-let i_ef1       = @q.xdut.xcore.xinput.xqsefp.qnpn13g2[ic][length(time)-1] * 1000
+let i_inter     = abs(@n.xdut.xcore.xinter.xrstp.nr1[ibody][length(time)-1]) * 1000
+let i_ef2       = abs(@n.xdut.xcore.xinter.xrsefp.nr1[ibody][length(time)-1]) * 1000
+let i_input     = abs(@n.xdut.xcore.xinput.xrstp.nr1[ibody][length(time)-1]) * 1000
+let i_ef1       = abs(@n.xdut.xcore.xinput.xrsefp.nr1[ibody][length(time)-1]) * 1000
 echo "branch output tail   $&i_out_tail mA, plan 10"
 echo "branch EF3 side      $&i_ef3 mA, plan 6"
 echo "branch inter tail    $&i_inter mA, plan 6"
