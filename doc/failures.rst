@@ -187,11 +187,15 @@ resistors and switches scaled by four, which makes it the hold current too
 (1.3 ns), the filter capacitor is 2 pF, and the sequencer gives every trial,
 the MSB included, two cycles before its strobe (done at cycle 23). The coarse
 curve then had no missing code and widths from 0.44 to 1.55 LSB, with the MSB
-edge 0.7 LSB off the line because its trial alone had been applied from cycle
-1. The MSB trial now starts at the end of cycle 7 like the others, and the
-step resistors were lengthened by 4.4 % and R0 cut to 0.79 kohm to put the
-edges on the code law. Runs: make transfer (scripts/transfer_curve.tcl) and
-the det_diag block bench.
+edge 0.7 LSB off the line. The step resistors were lengthened by 4.4 % and R0
+cut to 0.79 kohm to put the edges on the code law, and the MSB trial now
+starts at the end of cycle 7 like the others. The curve of the final ladder
+has no missing code and widths from 0.60 to 1.45 LSB, but the MSB edge is
+still 0.6 LSB high, so applying its code later was not the cause. The first
+strobe comes 70 ns after det_rst, and det_pk - det_ref was seen still rising
+by a few mV over the reading, which would make the first trial alone read low.
+This is not fixed. Runs: make transfer (scripts/transfer_curve.tcl) and the
+det_diag block bench.
 
 3.7 Comparator offset under mismatch
 ------------------------------------
@@ -213,11 +217,15 @@ vcc with test_en at 0. Run: power prints detector_off_ua.
 --------------------------------------
 
 testmode set its input from a fixed 250 MHz gain of 6.0, so slow_cold drove
-0.45 and 0.88 Vppd. The det_drive block bench measured the gain from the EMF
-to the output at both swings and each corner (5.98 and 5.81 at typ, 5.41 and
-5.29 at slow_cold, 6.44 and 6.23 at fast_hot), and testmode and testmode_probe
-take their level from these. They print drive_error_pct. Run: det_drive at
-each corner.
+0.45 and 0.88 Vppd. A gain table per corner from the det_drive block bench
+(5.98 and 5.81 at typ, 5.41 and 5.29 at slow_cold, 6.44 and 6.23 at fast_hot,
+at 0.5 and 1.0 Vppd) landed every corner within 1 %, but with eight mismatch
+samples at typ the swings were 0.469 to 0.528 Vppd, up to 6.2 % off, because
+mismatch moves the core's gain. testmode and testmode_probe are now command
+benches (scripts/testmode_run.tcl): a 120 ns run of the same deck, with the
+same corner and mismatch draws, measures the gain at both swings, and the
+readings run at the levels it gives. Sample 1 then drove within 0.45 % and typ
+within 0.02 %. Runs: testmode at each corner and with samples.
 
 4 Logic
 =======
