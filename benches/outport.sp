@@ -18,7 +18,8 @@
 vcc vcc 0 {vdd}
 xref vcc iref 0 iref_reference
 
-xbias  vcc 0 iref vcc vbn vbt vbd vcas1 vcas2 vcas3 bias
+* detector bias off (test_hb high), as in normal operation
+xbias  vcc 0 iref vcc vcc vbn vbt vbd vcas1 vcas2 vcas3 bias
 
 * inputs: 50 ohm sources at vcc, through bumps and pads
 vsp emfp 0 {vdd}
@@ -31,8 +32,8 @@ xbn bn inn 0 bump_pad
 xinput vcc 0 inp inn s1p s1n vbn vcas1 input_stage
 xinter vcc 0 s1p s1n s2p s2n vbn vcas2 interstage
 xdut   vcc 0 s2p s2n outp outn ltp ltn vbn vbt vcas3 output_stage
-xcoilp ltp vcc peaking_coil
-xcoiln ltn vcc peaking_coil
+xcoilp ltp vcc 0 peaking_coil
+xcoiln ltn vcc 0 peaking_coil
 
 * outputs: the ports are the modulator's 50 ohm terminations to vcc, at the
 * outer side of the bumps; the electrode belongs to the load and stays out

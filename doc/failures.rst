@@ -6,9 +6,10 @@
 dhowdriver design failures
 ========================
 
-Each failure below was met in simulation while the first cut was built. The
-cause and the fix are given, with the run that showed it. All runs are of the
-schematic.
+Each failure below was met in simulation or in the layout checks while the
+driver was built. The cause and the fix are given, with the run that showed
+it. Runs are of the schematic, except those of section 6 and any that name the
+extracted output stage.
 
 1 Signal path
 =============

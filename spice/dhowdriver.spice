@@ -28,8 +28,8 @@ xbias vcc gnd iref en_h test_hb vbn vbt vbd vcas1 vcas2 vcas3 bias
 xinput vcc gnd inp inn s1p s1n vbn vcas1 input_stage
 xinter vcc gnd s1p s1n s2p s2n vbn vcas2 interstage
 xout   vcc gnd s2p s2n outp outn ltp ltn vbn vbt vcas3 output_stage
-xcoilp ltp vcc peaking_coil
-xcoiln ltn vcc peaking_coil
+xcoilp ltp vcc gnd peaking_coil
+xcoiln ltn vcc gnd peaking_coil
 
 * test detector
 xdet vcc vdd_core gnd outp outn vbd test_hb code4 code3 code2 code1 code0 cmp_clk det_rst cmp

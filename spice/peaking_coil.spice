@@ -11,10 +11,8 @@
 * output node undamped against the bump and the modulator electrode, and
 * Sdd21 rose by 1.1 dB from 50 to 71 GHz at fast_hot and -20 C. The coil is
 * 220 pH rather than 200 pH to win back the bandwidth that the damping costs.
-* The resistor's substrate terminal is returned to b (vcc), an AC ground like
-* gnd, because the coil has no gnd pin.
 
-.subckt peaking_coil a b
+.subckt peaking_coil a b sub
 .param lcoil  = 220p
 .param qcoil  = 10
 .param fq     = 20e9
@@ -22,5 +20,5 @@
 lwind  a mid {lcoil}
 rwind  mid b {2*3.14159265*fq*lcoil/qcoil}
 cwind  a b   {cwind}
-xrdamp a b b rppd w=2.000u l=0.500u m=1 b=0
+xrdamp a b sub rppd w=2.000u l=0.500u m=1 b=0
 .ends peaking_coil
