@@ -95,8 +95,9 @@ signoff/dhowdriver.toml; a figure marked *pending* is on signoff/pending.
    * - DR-12
      - The sequencer steps gave 18 cycles, not 27.
      - minor
-     - One cycle table, done at cycle 19.
-     - Icarus test of swing_seq (make check) checks done at cycle 19
+     - One cycle table, done at cycle 19; two settling cycles a trial
+       (R3-1) later moved done to cycle 23.
+     - Icarus test of swing_seq (make check) checks done at cycle 23
    * - DR-13
      - HBT comparator input conducts from det_ref while vcc_det is off.
      - minor
@@ -131,3 +132,108 @@ signoff/dhowdriver.toml; a figure marked *pending* is on signoff/pending.
      - swing = 0.35 V + code x 0.95 V / 31, each threshold half a step below
        its code's value, used in the ladder, the bench and the datasheet.
      - testmode error figures, scripts/swing_figures.tcl and its tests
+
+2 Findings on the first cut
+===========================
+
+The first cut was reviewed from its netlists and from the logs and figures of
+a whole sign-off run (rows R3), and the plan for drawing the output stage was
+read against the specification and the locks (rows RV). Each row was shown by
+the failing case given, and was fixed at its cause without easing a limit.
+The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - With eight mismatch samples at typ the 0.5 Vppd reading spread over
+       codes 4, 6 and 7, never 5, and read 10.37 % high (sample 5). The
+       transfer curve without mismatch already had code 23 missing and codes
+       0.15 to 2.2 LSB wide, from a 22.7 mV strobe kick on the ladder tap and
+       a ladder that had not settled from the previous trial.
+     - serious
+     - Cascoded comparator input of 100 um2 against a matched rppd string on
+       its reference input, latch pair of 40 um2, both sized from a
+       per-device offset budget; ladder at 83 uA with a 2 pF filter; two
+       settling cycles for every trial, the MSB trial applied like the others.
+     - make transfer (no missing code); testmode with eight samples (rows
+       swing_reading_low_mismatch and swing_reading_high_mismatch);
+       det_offset block bench
+   * - R3-2
+     - THD 2.46 % at typ, mismatch sample 7 (HD2 -33 dBc), mean 1.75 % over
+       eight samples, so the 3 % limit sat about 3 sigma out. The cause is the
+       chain's DC offset, mostly the input stage's pair, EF1 and EF1 sink
+       (whose mismatch lands on the 0.3 V level shift), then the interstage's
+       pair and EF2; the split tails gave only 6 to 8 mV.
+     - serious
+     - Every EF, sink, pair and tail HBT of the first two stages and EF3 built
+       from separate Nx = 1 units, because the kit draws npn13G2 mismatch per
+       instance whatever its Nx; level-shift and EF1 sink resistors at four
+       times the area. Output offset 125 to 137 mV rms down to 91 mV rms.
+     - row thd_mismatch (eight samples); make signal-offset (30 samples, mean
+       and sigma in the datasheet)
+   * - R3-3
+     - At fast_hot the EF3 damping rsil carried 6.74 mA, 98 % of its contacts'
+       limit, and fourteen rppd of the signal path ran at 93 % of 1.2 mA per
+       um.
+     - minor
+     - Resistors widened at equal value: EF3 damping 12 um, EF3 sink and
+       collector resistors 8 um, the first two stages' resistors to 74 % of
+       the limit or less.
+     - make signal-density (every resistor of the core at fast_hot, table in
+       the datasheet)
+   * - R3-4
+     - testmode drove its input from a fixed 250 MHz gain of 6.0, so slow_cold
+       reached 0.45 and 0.88 Vppd, and mismatch moves the gain by up to 6 %.
+     - minor
+     - testmode and testmode_probe run a short levelling run of the same deck,
+       corner and sample first, and read at the levels that it gives.
+     - testmode at every corner and sample prints drive_error_pct
+   * - R3-5
+     - The vbd mirror branch of the bias (100 uA) ran whenever en was 1, with
+       the detector off.
+     - minor
+     - pMOS switch in the branch and a clamp on vbd, both driven by test mode.
+     - power prints detector_off_ua with test_en at 0
+   * - R3-6
+     - At fast_hot and -20 C, Sdd21 fell to 14.1 dB at 50 GHz and rose to
+       15.2 dB at 71 GHz, so the bandwidth read 76.6 GHz on a resonance and
+       the least mu (1.07) sat on the same feature. The peaking coil and its
+       winding capacitance left the output node, bump and electrode undamped
+       above 40 GHz.
+     - serious
+     - 100 ohm rppd across each peaking coil, coil raised from 200 to 220 pH
+       to keep the bandwidth.
+     - rows bandwidth, peaking and stability with the extracted stage at every
+       corner and -20, 27 and 85 C; sparam prints the least mu of every
+       network with its frequency
+   * - RV-1
+     - The planted fault output_tails_on_vbn patched the output stage's
+       schematic, which is no longer simulated once the stage is drawn, so it
+       would fail no row.
+     - serious
+     - The fault wires the output stage's vbt pin to vbn at the top level.
+     - fault output_tails_on_vbn, caught by row thd
+   * - RV-3
+     - Crossed corners (ss with bcs passives, ff with wcs passives, slow and
+       hot, fast and hot at 3.135 V) as corners of the sign-off would rerun
+       fifteen rows each and push CI past 30 minutes.
+     - serious
+     - The crossings are a make target with a recorded result; a crossing that
+       fails stays in CI only as a small configuration with that corner and
+       the bench that missed. The two configurations run side by side.
+     - make signal-crossings; CI prints the time of each part
+   * - RV-4
+     - Transient runs are noise-free, and the comparator had no noise estimate
+       against the reading budget.
+     - serious
+     - A .noise bench of the hold node and ladder at the comparator input,
+       the preamplifier referred to its input, and the latch at its balanced
+       point, printed as an estimate and carried in the error budget.
+     - det_noise block bench
