@@ -28,9 +28,11 @@ signal-offset: build
 # Resistor current density at fast_hot, driver and test mode on
 # ------------------------------------------------------------------------------
 
+# The schematic of the drawn stage is read, because its extraction renames the
+# resistors; a capacitance-only extraction moves no DC current.
 signal-density: build
 	@mkdir -p $(SIGNAL_OUT)
-	signoff sim $(CONFIG) sig_density --corner fast_hot --out $(SIGNAL_OUT)/density \
+	signoff sim $(CONFIG) sig_density --corner fast_hot --schematic --out $(SIGNAL_OUT)/density \
 	  > $(SIGNAL_OUT)/density.log 2>&1 || { tail -5 $(SIGNAL_OUT)/density.log; exit 1; }
 	cp $(SIGNAL_OUT)/density/spec/sig_density/fast_hot/density.md $(SIGNAL_OUT)/density.md
 	@grep -h 'sig_density fast_hot' $(SIGNAL_OUT)/density.log
