@@ -88,20 +88,48 @@ C {lab_pin.sym} 380 -100 0 0 {name=l28 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 -130 0 0 {name=l29 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 420 -100 0 0 {name=l30 sig_type=std_logic lab=vh}
 T {matches MP1} 440 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=MNK
-l=10u
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -100 0 0 {name=MPD
+l=40u
 w=0.3u
 ng=1
 m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -70 0 0 {name=l61 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 680 -100 0 0 {name=l62 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 720 -130 0 0 {name=l63 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 720 -100 0 0 {name=l64 sig_type=std_logic lab=vh}
+T {40 um long: under 1 uA with vdd_core up} 740 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=MND
+l=0.45u
+w=1u
+ng=1
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 70 0 0 {name=l31 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 680 100 0 0 {name=l32 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 720 70 0 0 {name=l31 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 680 100 0 0 {name=l32 sig_type=std_logic lab=vdd_core}
 C {lab_pin.sym} 720 130 0 0 {name=l33 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 720 100 0 0 {name=l34 sig_type=std_logic lab=gnd}
-T {long keeper, about 1 uA: sets off state without vdd_core} 740 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=MPY
+T {vdd_core present: nc near 0,} 740 80 0 0 0.2 0.2 {}
+T {beats MPD at 1.08 V, ss, -20 C} 740 95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MNK
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 70 0 0 {name=l65 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 980 100 0 0 {name=l66 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1020 130 0 0 {name=l67 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1020 100 0 0 {name=l68 sig_type=std_logic lab=gnd}
+T {clears n2 without vdd_core even} 1040 80 0 0 0.2 0.2 {}
+T {with MP2 fully on, off with vdd_core} 1040 95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=MPY
 l=0.45u
 w=2u
 ng=1
@@ -109,12 +137,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -70 0 0 {name=l35 sig_type=std_logic lab=y}
-C {lab_pin.sym} 980 -100 0 0 {name=l36 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1020 -130 0 0 {name=l37 sig_type=std_logic lab=vh}
-C {lab_pin.sym} 1020 -100 0 0 {name=l38 sig_type=std_logic lab=vh}
-T {output inverter, drives a few gates} 1040 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MNY
+C {lab_pin.sym} 1320 -70 0 0 {name=l35 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1280 -100 0 0 {name=l36 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1320 -130 0 0 {name=l37 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 1320 -100 0 0 {name=l38 sig_type=std_logic lab=vh}
+T {output inverter, drives a few gates} 1340 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 100 0 0 {name=MNY
 l=0.45u
 w=1u
 ng=1
@@ -122,12 +150,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 70 0 0 {name=l39 sig_type=std_logic lab=y}
-C {lab_pin.sym} 980 100 0 0 {name=l40 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1020 130 0 0 {name=l41 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 100 0 0 {name=l42 sig_type=std_logic lab=gnd}
-T {output inverter} 1040 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=MPYB
+C {lab_pin.sym} 1320 70 0 0 {name=l39 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1280 100 0 0 {name=l40 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1320 130 0 0 {name=l41 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1320 100 0 0 {name=l42 sig_type=std_logic lab=gnd}
+T {output inverter} 1340 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=MPYB
 l=0.45u
 w=2u
 ng=1
@@ -135,12 +163,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -70 0 0 {name=l43 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1280 -100 0 0 {name=l44 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1320 -130 0 0 {name=l45 sig_type=std_logic lab=vh}
-C {lab_pin.sym} 1320 -100 0 0 {name=l46 sig_type=std_logic lab=vh}
-T {complement inverter} 1340 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 100 0 0 {name=MNYB
+C {lab_pin.sym} 1620 -70 0 0 {name=l43 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 1580 -100 0 0 {name=l44 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1620 -130 0 0 {name=l45 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 1620 -100 0 0 {name=l46 sig_type=std_logic lab=vh}
+T {complement inverter} 1640 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=MNYB
 l=0.45u
 w=1u
 ng=1
@@ -148,11 +176,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 70 0 0 {name=l47 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1280 100 0 0 {name=l48 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1320 130 0 0 {name=l49 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1320 100 0 0 {name=l50 sig_type=std_logic lab=gnd}
-T {complement inverter} 1340 80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 70 0 0 {name=l47 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 1580 100 0 0 {name=l48 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1620 130 0 0 {name=l49 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1620 100 0 0 {name=l50 sig_type=std_logic lab=gnd}
+T {complement inverter} 1640 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -200 300 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} -200 270 0 0 {name=l51 sig_type=std_logic lab=ab}
 C {lab_pin.sym} -200 330 0 0 {name=l52 sig_type=std_logic lab=gnd}
@@ -165,11 +193,11 @@ C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=C3 model=cparasitic C=2f spicepref
 C {lab_pin.sym} 400 270 0 0 {name=l55 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 400 330 0 0 {name=l56 sig_type=std_logic lab=gnd}
 T {wire load n2} 440 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 270 0 0 {name=l57 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1000 330 0 0 {name=l58 sig_type=std_logic lab=gnd}
-T {wire load y, route to the driven block} 1040 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 300 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 270 0 0 {name=l59 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1300 330 0 0 {name=l60 sig_type=std_logic lab=gnd}
-T {wire load yb, route to the driven block} 1340 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 300 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1300 270 0 0 {name=l57 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1300 330 0 0 {name=l58 sig_type=std_logic lab=gnd}
+T {wire load y, route to the driven block} 1340 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 270 0 0 {name=l59 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 1600 330 0 0 {name=l60 sig_type=std_logic lab=gnd}
+T {wire load yb, route to the driven block} 1640 280 0 0 0.2 0.2 {}

@@ -17,6 +17,9 @@ xdut   vdd_core vh 0 a y yb level_up
 cy     y  0 10f
 cyb    yb 0 10f
 
+* start the operating point from the on state, so a second state is kept if one exists
+.nodeset v(xdut.n1)=0 v(xdut.n2)=3.1
+
 .control
 set num_threads=1
 tran 5p 90n
@@ -25,6 +28,9 @@ tran 5p 90n
 meas tran y_off     avg v(y)   from=20n to=38n
 meas tran yb_off    avg v(yb)  from=20n to=38n
 meas tran ivh_off   avg i(vvh) from=20n to=38n
+
+* static current with vdd_core up and a low
+meas tran ivh_core  avg i(vvh) from=50n to=59n
 
 * delays
 let half_core = v(vdd_core)[length(time)-1] / 2
@@ -37,6 +43,7 @@ meas tran y_high    avg v(y) from=63n to=64.5n
 let off_y_v    = y_off
 let off_yb_v   = yb_off
 let off_ivh_ua = -ivh_off * 1e6
+let core_ivh_ua = -ivh_core * 1e6
 let high_y_v   = y_high
 let rise_ns    = t_rise * 1e9
 let fall_ns    = t_fall * 1e9
@@ -44,6 +51,7 @@ let yb_rise_ns = t_yb_rise * 1e9
 echo off_y_v = $&off_y_v
 echo off_yb_v = $&off_yb_v
 echo off_ivh_ua = $&off_ivh_ua
+echo core_ivh_ua = $&core_ivh_ua
 echo high_y_v = $&high_y_v
 echo rise_ns = $&rise_ns
 echo fall_ns = $&fall_ns
