@@ -291,6 +291,46 @@ same corner and mismatch draws, measures the gain at both swings, and the
 readings run at the levels it gives. Sample 1 then drove within 0.45 % and typ
 within 0.02 %. Runs: testmode at each corner and with samples.
 
+3.10 Level shifter on without vdd_core
+--------------------------------------
+
+At ss with bcs passives (3.135 V, -20 C) det_level_up gave y at 3.135 V and
+yb at 0 while vdd_core was absent, with 9.86 uA from vh, so the driver and the
+detector would come up on if vcc rose first. The latch had two states there.
+The only pull on n2 without vdd_core was a 0.3/10 um keeper, which lost to MP2
+(0.3/1 um, gate at 0 V) at ss, low supply and cold, so n1 low with n2 high was
+stable too, and the operating point chose the state. slow_cold, which differs
+from this crossing only in the passives, landed in the off state by chance.
+With the operating point started from the on state (a nodeset on n1 and n2),
+the old latch stayed on at slow_cold as well and left it at typ and fast_hot.
+
+The keeper is replaced by a vdd_core absence detector. A 0.3/40 um pMOS pulls
+nc to vh and a 1/0.45 um nMOS, gated by vdd_core, holds nc near 0 once
+vdd_core is up. nc drives a 2/0.45 um nMOS on n2, which clears n2 against MP2
+fully on, so the off state is the only state without vdd_core, and the clear
+is off whenever vdd_core is present, so the latch switches as before. The
+detector draws 0.51 to 0.91 uA from vh while vdd_core is up. det_level_up now
+starts from the on state and reports that current. Off-state y is under
+0.1 uV at the five crossings and the three corners, and the delays moved by
+at most 0.06 ns. Runs: det_level_up at every crossing and corner, with 20
+mismatch samples at ss with bcs passives, and the level_up_ss_bcs
+configuration.
+
+3.11 Detector operating point lost at ff with wcs passives
+----------------------------------------------------------
+
+At the revision before the read chain's ladder and reference change, det_law
+at ff with wcs passives (3.465 V, 85 C) stopped in its operating point, where
+gmin stepping met a NaN in an HBT self-heating node. The same revision with
+the supplies ramped from zero and the run started from rest settled to
+103.1 mV at 125 mV, the value of the other crossings, so one normal state
+exists and only the solver missed it. With the present ladder the operating
+point converges (102.6 mV at 125 mV). The ramped start is not used in the
+bench, because the detector is then still settling at the first step
+(6.8 mV instead of 83.4 mV at 100 mV), so the bench still depends on the
+operating point converging. Runs: det_law at ff with wcs passives, at both
+revisions.
+
 4 Logic
 =======
 
