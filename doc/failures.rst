@@ -314,7 +314,7 @@ starts from the on state and reports that current. Off-state y is under
 0.1 uV at the five crossings and the three corners, and the delays moved by
 at most 0.06 ns. Runs: det_level_up at every crossing and corner, with 20
 mismatch samples at ss with bcs passives, and the level_up_ss_bcs
-configuration.
+configuration, whose planted fault (MNK back at 0.3/10 um) gives 3.135 V.
 
 3.11 Detector operating point lost at ff with wcs passives
 ----------------------------------------------------------
