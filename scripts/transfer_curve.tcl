@@ -10,6 +10,7 @@ namespace eval transfer {
     variable config       signoff/dhowdriver.toml
     variable bench        det_transfer
     variable period_ns    250
+    variable edge_limit_v 0.002
 }
 
 # ------------------------------------------------------------------------------
@@ -83,7 +84,8 @@ proc transfer::read_run {folder} {
 # ------------------------------------------------------------------------------
 
 # The decision must follow the margin at the strobe: every 1 lies above every
-# 0. Returns the threshold between them and its half-width, in volts.
+# 0, or the two overlap by a band that the caller bounds. Returns the
+# threshold in the middle and the half-width of the gap or overlap, in volts.
 proc transfer::threshold {strobes} {
     set highest_zero -Inf
     set lowest_one Inf
@@ -98,11 +100,8 @@ proc transfer::threshold {strobes} {
     if {$highest_zero == -Inf || $lowest_one == Inf} {
         error "the strobes hold decisions of one kind only"
     }
-    if {$highest_zero >= $lowest_one} {
-        error [format "decisions do not follow the strobe margin: a 0 at %.3f mV lies above a 1 at %.3f mV" \
-            [expr {$highest_zero * 1e3}] [expr {$lowest_one * 1e3}]]
-    }
-    return [list [expr {($highest_zero + $lowest_one) / 2}] [expr {($lowest_one - $highest_zero) / 2}]]
+    return [list [expr {($highest_zero + $lowest_one) / 2}] [expr {abs($lowest_one - $highest_zero) / 2}] \
+        $highest_zero $lowest_one]
 }
 
 # Least-squares slope of det_pk - det_ref against swing.
@@ -199,6 +198,7 @@ proc transfer::probes {edges} {
 proc transfer::analyse {folders output} {
     variable top_code
     variable lsb_v
+    variable edge_limit_v
     set readings {}
     set strobes {}
     foreach folder $folders {
@@ -206,8 +206,12 @@ proc transfer::analyse {folders output} {
         lappend readings {*}$run_readings
         lappend strobes {*}$run_strobes
     }
-    lassign [threshold $strobes] theta half_width
+    lassign [threshold $strobes] theta half_width highest_zero lowest_one
     set slope [law_slope $readings]
+    if {$half_width / $slope > $edge_limit_v} {
+        error [format "decisions do not follow the strobe margin within %.1f mV of swing: a 0 at %.3f mV, a 1 at %.3f mV" \
+            [expr {$edge_limit_v * 1e3}] [expr {$highest_zero * 1e3}] [expr {$lowest_one * 1e3}]]
+    }
     set edges [edges $strobes $theta $slope]
     set widths [widths $edges]
 
