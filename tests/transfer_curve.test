@@ -122,6 +122,27 @@ test transfer-2.1 {two runs in either order give the same threshold} -body {
         [expr {[dict get $first threshold_mv] == [dict get $second threshold_mv]}]
 } -result {1 31 1}
 
+# A 1 turned to 0 just above the threshold overlaps the decisions by less
+# than 2 mV of swing, which is accepted as a band.
+test transfer-2.2 {small overlap of decisions accepted} -body {
+    set coarse [chain_folder band [grid 0.335 0.0315 32]]
+    set fine [chain_folder band_fine [grid 0.486 0.0005 16]]
+    set path [file join $fine strobes.dat]
+    set lines {}
+    set flipped 0
+    foreach line [split [string trim [testing::read $path]] \n] {
+        lassign $line reading trial margin decision
+        if {!$flipped && $decision == 1 && $margin < 0.0006} {
+            set line "$reading $trial $margin 0"
+            set flipped 1
+        }
+        lappend lines $line
+    }
+    testing::write $path "[join $lines \n]\n"
+    lassign [transfer_curve [list $coarse $fine]] figures
+    list $flipped [testing::misses $figures {edges_found 31 0 missing_codes 0 0}]
+} -result {1 {}}
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
