@@ -2,9 +2,9 @@
 .. datasheet.rst   dhowdriver datasheet
 .. ----------------------------------------------------------------------------
 
-=========================================
+==================================
 dhowdriver linear modulator driver
-=========================================
+==================================
 
 1 Description
 =============
@@ -27,8 +27,11 @@ comparator. The swing_seq sequencer runs a successive-approximation search and
 returns the swing as a code, because the wafer-sort tester cannot reach the
 signal band.
 
-All figures in this datasheet are untrimmed and come from ngspice runs of the
-schematic (no extracted layout exists yet). Each table names its run.
+All figures in this datasheet are untrimmed ngspice results. The output stage
+is drawn, and every figure of the signal chain comes from its capacitance-only
+extraction inside the otherwise schematic chain ("extracted"); block figures
+that do not involve the output stage are of the schematic. Each table names
+its run.
 
 2 Pins
 ======
@@ -94,14 +97,44 @@ saturate.
 With en at 0 the bias steers iref to gnd and clamps every base line, and the
 vcc current stays below 100 uA (the platform reference itself excluded). Every
 level shifter gives its off output while vdd_core is absent, because vcc may
-rise first.
+rise first. A vdd_core detector in each shifter clears its latch then, so the
+off state is its only state, and costs under 1 uA from the shifter's high
+supply while vdd_core is up (det_level_up block bench at every corner and
+crossing, schematic).
 
-3 Characteristics
-=================
+3 Operating conditions
+======================
 
-The table gives the specification's limits and the figures of the typical
-corner (tt, 3.3 V, 27 C), from the whole sign-off run of the configuration on
-the schematic. S-parameter rows are the worst of -20, 27 and 85 C.
+The block is specified over the conditions below. The sign-off corners and
+the crossed corners that cover them are given in Section 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - vcc
+     - 3.135 to 3.465 V
+   * - vdd_core
+     - 1.08 to 1.32 V
+   * - Junction temperature
+     - -20 to 85 C
+   * - Source
+     - 50 ohm per side at vcc, through an 80 pH bump onto a 50 fF pad
+   * - Load
+     - per side an 80 pH bump and 50 fF pad, then 50 ohm to vcc in parallel
+       with 5 ohm in series with 100 fF
+   * - iref
+     - 100 uA into the pin, compliant to 2.2 V
+
+4 Electrical characteristics
+============================
+
+The table gives the specification's limits, the typical corner (tt, 3.3 V,
+27 C) and the worst case over the sign-off corners, temperatures and mismatch
+samples, all from the whole sign-off run of CI on revision a950bf0. The
+signal chain runs with the output stage extracted, and the test-mode readings
+run the whole block, output stage extracted, with the sequencer acting.
 
 .. list-table::
    :header-rows: 1
@@ -109,83 +142,160 @@ the schematic. S-parameter rows are the worst of -20, 27 and 85 C.
    * - Parameter
      - Limit
      - Typical
-     - Run
+     - Worst case
    * - Differential gain Sdd21 at 1 GHz
      - at least 12 dB
-     - 15.3 dB
-     - sparam
+     - 15.6 dB
+     - 14.4 dB (slow_cold, 85 C)
    * - -3 dB bandwidth
      - at least 20 GHz (30 GHz stretch)
-     - 33.5 GHz
-     - sparam
+     - 29.0 GHz
+     - 22.0 GHz (slow_cold, 85 C)
    * - Peaking
      - at most 2 dB
      - 0 dB
-     - sparam
+     - 0 dB
    * - Sdd11, 0.1 to 14 GHz
      - at most -10 dB
-     - -19.6 dB
-     - sparam
+     - -24.3 dB
+     - -15.7 dB (fast_hot, -20 C)
    * - Sdd22, 0.1 to 14 GHz
      - at most -10 dB
-     - -21.3 dB
-     - sparam
+     - -15.6 dB
+     - -13.3 dB (slow_cold, 85 C)
    * - Rollett mu, 0.1 to 100 GHz, reactances varied by 20 %
      - above 1
-     - 1.08
-     - sparam
+     - 1.142 at 50 GHz
+     - 1.135 at 53 GHz (slow_cold, -20 C)
    * - THD, harmonics 2 to 6, 1.0 Vppd at 2 GHz
      - at most 3 %
      - 1.05 %
-     - thd
+     - 1.05 % (fast_hot); 1.61 % (typ, mismatch sample 5 of 8)
    * - Largest HBT collector-emitter voltage, 3.465 V, full swing
      - at most 1.5 V
-     - 1.36 V
-     - fullswing
+     - 1.36 V (-20 C)
+     - 1.38 V (fast_hot, 85 C)
    * - Supply power, test mode off
      - at most 500 mW
-     - 303 mW
-     - power
+     - 301.9 mW
+     - typical only
    * - PRBS7 eye height, 28 Gb/s, 0.25 Vppd in
      - at least 0.5 V
      - 1.23 V
-     - prbs
+     - 1.09 V (slow_cold)
    * - Bias settling after vcc or en
      - at most 200 ns
-     - 21.4 ns
-     - startup
+     - 21.3 ns
+     - 24.5 ns (slow_cold)
    * - vcc current in power-down
      - at most 100 uA
-     - 1.2 uA
-     - startup
+     - 2.75 uA
+     - 2.81 uA (fast_hot)
    * - Swing reading at 0.5 Vppd, 250 MHz
      - within 10 %
-     - 5.2 %
-     - testmode
+     - 0.64 %
+     - 6.77 % (slow_cold); 6.76 % (typ, mismatch sample 4 of 8)
    * - Swing reading at 1.0 Vppd, 250 MHz
      - within 10 %
-     - 0.6 %
-     - testmode
+     - 0.64 %
+     - 5.53 % (slow_cold); 3.93 % (typ, mismatch sample 1 of 8)
+   * - Swing readings with the probe-card load
+     - within 10 %
+     - 0.64 %, 0.64 %
+     - typical only
 
-The corner and mismatch figures are those of the last whole sign-off run,
-which the continuous integration prints, and the open items stand on the
-pending list of the sign-off configuration.
+The stretch bandwidth of 30 GHz after extraction is met at fast_hot at every temperature and at typical at -20 C (30.3 GHz), and missed at typical at 27 C (28.95 GHz) and 85 C (26.9 GHz) and at slow_cold (24.8 to 22.0 GHz); the row is printed and gates nothing.
 
-4 Circuit
+4.1 Offset and distortion under mismatch
+----------------------------------------
+
+THD and the DC output offset were taken over 30 fixed-seed mismatch samples
+at typical (make signal-offset, thd bench, extracted output stage, on the
+revision that this datasheet describes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Worst
+     - Mean + 3 sigma
+   * - THD, 1.0 Vppd, 2 GHz
+     - 1.22 %
+     - 0.22 %
+     - 1.83 %
+     - 1.89 %
+   * - HD2
+     - -51.0 dBc
+     - 10.6 dB
+     - -36.5 dBc
+     -
+   * - HD3
+     - -39.6 dBc
+     - 0.5 dB
+     - -38.6 dBc
+     -
+   * - Differential output offset
+     - +0.7 mV
+     - 59 mV
+     - -162 mV
+     -
+
+HD2 follows the offset at the output stage's input. Every EF, sink, pair and
+tail HBT of the three stages that matters for offset is built from separate
+Nx = 1 units, because the kit draws npn13G2 mismatch for each instance
+whatever its Nx, so one large device carries the mismatch of a single unit.
+
+4.2 Stability
+-------------
+
+Stability is judged by the Rollett mu factor from 0.1 to 100 GHz, in
+differential and common mode, for the loaded network and for five networks
+whose bump inductances and pad and electrode capacitances are varied by 20 %.
+The sparam bench prints the least mu of every network with its frequency. The
+least over all networks, from the sign-off run of CI on revision a950bf0 with
+the output stage extracted, is given below with the network that sets it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -20 C
+     - 27 C
+     - 85 C
+   * - typ
+     - 1.142 at 50 GHz (stab3)
+     - 1.142 at 50 GHz (stab3)
+     - 1.142 at 50 GHz (stab3)
+   * - slow_cold
+     - 1.135 at 53 GHz (stab5)
+     - 1.135 at 53 GHz (stab5)
+     - 1.136 at 53 GHz (stab5)
+   * - fast_hot
+     - 1.153 at 50 GHz (stab3)
+     - 1.153 at 50 GHz (stab3)
+     - 1.152 at 50 GHz (stab3)
+
+Each peaking coil carries a 100 ohm rppd across it, which keeps the
+back-termination resistive above about 40 GHz, so Sdd21 falls monotonically
+past its bandwidth.
+
+5 Circuit
 =========
 
-4.1 Levels
+5.1 Levels
 ----------
 
 Every level is set relative to vcc. The stage loads share a common-mode
 resistor, which keeps each stage output at least 0.15 V (s1) or 0.25 V (s2)
-below vcc in limiting. Each EF current source absorbs about 1.2 V in its
-collector and emitter resistors, and the EF2 and EF3 collectors sit 0.2 V and
-0.3 V below vcc on a decoupled resistor, so no HBT exceeds 1.5 V
-collector-emitter at 3.465 V and full input swing.
+below vcc in limiting. Each EF current source absorbs about 1.1 V (EF1, EF2)
+or 1.0 V (EF3) in its collector and emitter resistors, and the EF2 and EF3
+collectors sit 0.2 V and 0.3 V below vcc on a decoupled resistor, so no HBT
+exceeds 1.5 V collector-emitter at 3.465 V and full input swing.
 
 The stage currents at typical are given below, from the power bench, which
-prints each branch beside its plan.
+prints each branch beside its plan (sign-off run of CI on revision a950bf0).
 
 .. list-table::
    :header-rows: 1
@@ -195,24 +305,24 @@ prints each branch beside its plan.
      - Typical
    * - output pair tail (each of four)
      - 10 mA
-     - 10.2 mA
+     - 10.24 mA
    * - EF3, per side
      - 6 mA
      - 6.06 mA
    * - interstage tail, per side
      - 6 mA
-     - 6.07 mA
+     - 6.05 mA
    * - EF2, per side
      - 4 mA
-     - 4.04 mA
+     - 4.03 mA
    * - input stage tail, per side
      - 3 mA
      - 3.03 mA
    * - EF1, per side
      - 3 mA
-     - 3.03 mA
+     - 3.02 mA
 
-4.2 Internal nodes
+5.2 Internal nodes
 ------------------
 
 Each internal node's resistance and capacitance are given below. R is the
@@ -220,7 +330,8 @@ half-circuit impedance at 100 MHz to a differential test current, the pole is
 where that impedance has fallen by 3 dB, and C = 1 / (2 pi R f). EF outputs
 have no such pole below 300 GHz, because their impedance rises with
 frequency. The output node includes the pad, bump and modulator electrode.
-Run: sig_poles block bench, typical, schematic.
+Run: sig_poles block bench at typical, output stage extracted, the rest
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +341,7 @@ Run: sig_poles block bench, typical, schematic.
      - C (fF)
      - Pole (GHz)
    * - ef1 (EF1 emitter)
-     - 21.3
+     - 21.1
      - none
      - above 300
    * - s1 (input stage output)
@@ -238,33 +349,163 @@ Run: sig_poles block bench, typical, schematic.
      - 29.0
      - 110
    * - b2 (EF2 emitter)
-     - 16.1
+     - 15.9
      - none
      - above 300
    * - s2 (interstage output)
      - 41.7
-     - 41.6
-     - 92
+     - 45.5
+     - 84
    * - b3 (EF3 output)
-     - 17.9
-     - 87.6
-     - 101
+     - 17.7
+     - 105
+     - 86
    * - out (driver output)
-     - 25.6
-     - 189
-     - 33
+     - 25.7
+     - 212
+     - 29
 
-5 Test mode
+The s2 and b3 poles now lie below the 90 GHz that the plan allotted to every
+internal node, because the separate HBT units of the offset repair and the
+extracted wiring add capacitance there. The bandwidth row still holds at the
+worst corner (Section 4).
+
+5.3 Reliability
+---------------
+
+Every resistor's current is taken from the operating point of the whole core
+at fast_hot (ff, bcs, 3.465 V, 85 C) with the driver and test mode on, and
+held against the process specification's limits (Maximum Current Densities):
+1.2 mA per um of width for rppd, and 0.3 mA per contact for rsil, with the
+contacts of one head counted as the kit's PCell places them. The table lists
+every resistor above half its limit (make signal-density, 117 resistors, the
+drawn stage's schematic, because a capacitance-only extraction moves no DC
+current).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Type
+     - Width (um)
+     - Current (mA)
+     - Share of limit
+   * - interstage EF2 sink and collector resistors (RSEF, RC)
+     - rppd
+     - 5
+     - 4.47
+     - 74 %
+   * - output stage EF3 collector resistor (RCE)
+     - rppd
+     - 16
+     - 13.48
+     - 70 %
+   * - output stage EF3 sink and level resistors (RSEF, RC)
+     - rppd
+     - 8
+     - 6.73
+     - 70 %
+   * - input stage tails, level resistors, loads (RST, RC, RL)
+     - rppd
+     - 4
+     - 3.36
+     - 70 %
+   * - input stage common-mode resistor (RCM)
+     - rppd
+     - 8
+     - 6.71
+     - 70 %
+   * - interstage tails and loads (RST, RL)
+     - rppd
+     - 8
+     - 6.72
+     - 70 %
+   * - interstage common-mode resistor (RCM)
+     - rppd
+     - 16
+     - 13.40
+     - 70 %
+   * - output stage EF3 damping resistors (RD)
+     - rsil, 35 contacts a head
+     - 12
+     - 6.75
+     - 64 %
+
+The output stage's wiring and vias are held to the same specification
+(Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, contacts
+0.3 mA, Via1 to Via4 0.4 mA, TopVia1 1.4 mA). The densest places at
+typical are the gnd rail (13 mA/um on TopMetal1 if all 52 mA left at one
+end), the EF3 cef riser (1.7 mA/um on Metal5) and the contact bars of the
+EF3 resistors and RCE (0.26 mA for each contact's share of the bar, an
+estimate of the project, since the specification gives a figure per
+contact and the kit's PCells draw a bar).
+
+6 Layout of the output stage
+============================
+
+The output stage is the drawn block of dhowdriver. One Magic script places
+the kit's devices, drawn by the kit's PCells, and draws the wiring, and
+`make layout` builds it from source. The shunt-peaking coils stay outside as
+lumped models, reached through ltp and ltn.
+
+The stage measures 154.0 by 112.5 um. The four output columns form a
+cross-quad about the vertical axis and the horizontal output channel: pair a
+in the upper row and pair b in the lower row, with each pair's halves mirror
+images about the axis, so the p and n halves share one centroid. Each column
+stacks cascode, pair device, tail and tail resistor, joined by Metal3 sheets
+as wide as the devices, with the cascodes facing the output channel and the
+tail resistors under the gnd rails above and below. Each cascode's collector
+is taken out in Metal1 on the side away from its emitter, because collector
+straps beside the emitter fed the output back around the cascode and cost
+most of the chain's stability margin. The degeneration resistors lie across
+the axis between the halves of their pair. outp and outn are mirror images
+that cross once at the centre (TopMetal2 and TopMetal1), and b3p and b3n
+cross once in the central gap (Metal4 and Metal5). The EF3 rows, five
+separate units a side, and the back-terminations sit at the outer edges, and
+the EF3 collector supply, its decoupling and the cascode base bypass lie
+above the core.
+
+.. figure:: output_stage_layout.png
+
+   Output stage layout (generated by make layout-plot from the built layout).
+
+The drawn stage is checked by the sign-off configuration of kind analog,
+whose results in the run of CI on revision a950bf0 are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck
+     - 0 errors (density and antenna rules are for the whole die and are not run)
+   * - LVS against the schematic
+     - 41 devices and 11 ports match
+   * - Extraction
+     - capacitance only, 562 fF of wiring in all
+   * - Sdd22, 0.1 to 14 GHz, the extracted stage alone, fed from the interstage
+     - -16.9 dB at typical, -14.4 dB worst (slow_cold, 85 C), limit -10 dB
+   * - Planted layout fault (a Via1 row left out of both degeneration resistors' heads)
+     - caught by LVS
+
+The extracted wiring adds about 35 fF to each output (outp 44.9 fF, outn
+43.2 fF in all, against 10 fF estimated on the schematic), 24.5 fF to each
+EF3 output b3 and 25 fF to each pair emitter.
+
+7 Test mode
 ===========
 
-With test_en at 1 the detector switch powers vcc_det. The peak detector is
+With test_en at 1 the detector switch powers vcc_det and the detector's bias
+line vbd starts; with test_en at 0 both are off, and the detector draws
+0.25 nA from vcc (power bench, typical, schematic). The peak detector is
 AC-coupled to outp and outn through an EF buffer on each side and holds
 det_pk at the peak of the full-wave rectified swing less a Vbe, while a
 matched replica holds det_ref at the common mode less a Vbe. The ladder
-lowers det_pk by the trial threshold and the comparator decides whether the
-swing exceeds it. The ladder current is derived from iref, so the thresholds
-are ratios of rppd resistors times 1.2 V, with a PTAT part for the detector
-law.
+current (83 uA, derived from iref) lowers det_pk by the trial threshold and is
+also the hold current of det_pk. The comparator compares the ladder tap with
+det_ref seen through a matched rppd string, so both of its inputs have the
+same source resistance. The thresholds are ratios of rppd resistors times
+1.2 V, with a PTAT part from the replica's current density.
 
 The code stands for the middle of its interval. The swing it reports is
 
@@ -274,6 +515,8 @@ and the threshold of code n lies half a step (15.3 mV of swing) below that
 value.
 
 The sequencer samples start at 1 (cycle 0) and follows the schedule below.
+Every trial code is applied two cycles before its strobe, so that the ladder
+and the hold nodes settle from the same kind of step each time.
 
 .. list-table::
    :header-rows: 1
@@ -282,31 +525,158 @@ The sequencer samples start at 1 (cycle 0) and follows the schedule below.
      - Action
    * - 1 to 2
      - det_rst at 1 discharges det_pk and det_ref
-   * - 3 to 8
-     - the detector settles
-   * - 9 to 18
-     - for each bit from the MSB, one cycle sets the trial code and the next
-       strobes cmp_clk; the decision is sampled at its end
-   * - 19
+   * - 3 to 7
+     - the detector settles with code 00000
+   * - 8 to 22
+     - for each bit from the MSB, two cycles hold the trial code and the
+       third strobes cmp_clk (cycles 10, 13, 16, 19, 22); the decision is
+       sampled at the end of the strobe cycle
+   * - 23
      - done at 1; code holds the result until the next start or reset
 
 The sequencer is idle while test_en or rst_n is 0, and a start during a
-measurement restarts it.
+measurement restarts it. A reading takes 230 ns at 100 MHz.
 
-6 Verification
+7.1 Transfer curve
+------------------
+
+The transfer curve gives the code against the output swing at typical, from
+the schematic of the peak detector, ladder, comparator and sequencer, with the
+ladder's trial sequence as in the block (make transfer, det_transfer block
+bench). Each edge is located from the comparator's input at every strobe of
+two rounds of readings, to better than 2 mV of swing. All 32 codes are read,
+the code widths lie between 0.61 and 1.45 LSB, and the edges span 0.359 to
+1.273 Vppd against 0.365 to 1.284 Vppd of the code law (30.50 mV a code
+against 30.65 mV). The MSB edge lies 0.6 LSB high, which makes code 15
+1.45 LSB and code 16 0.61 LSB wide.
+
+.. figure:: transfer_curve.png
+
+   Swing code against output swing at typical (generated by make transfer,
+   schematic).
+
+7.2 Error budget
+----------------
+
+The reading error at 0.5 Vppd is split as follows. One mV at the comparator
+input is 5.0 mV of swing, 1.0 % of 0.5 Vppd. The noise line is an estimate
+from .noise (det_noise block bench, typical, schematic), because transient
+runs are noise-free: 0.31 mV rms at the comparator's decision point, the hold
+node and ladder included, against an LSB of 6.2 mV there. The comparator has
+no auto-zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Allowance
+     - Estimate (schematic)
+   * - quantization, codes linear from 0.35 to 1.3 Vppd
+     - 3.0 %
+     - 3.1 % (half an LSB)
+   * - detector law over corners and temperature
+     - 1.0 %
+     - about 4 % (slow_cold one code high, fast_hot one code low)
+   * - mismatch, 3 sigma (peak against replica, ladder current, comparator)
+     - 3.5 %
+     - 5.2 % from the per-device budget (1.7 mV sigma)
+   * - noise, 3 sigma, estimate from .noise
+     -
+     - 0.9 %
+   * - ripple, droop, settling
+     - 1.0 %
+     - 0.6 %
+   * - driver offset after AC coupling
+     - 0.5 %
+     - 0.5 %
+
+The law and mismatch lines exceed their allowances. The readings still meet
+10 % at every corner and mismatch sample of the sign-off (Section 4).
+
+The comparator and the matched devices were sized from the per-device offset
+budget below (1 sigma, referred to the comparator input).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - At the comparator input
+   * - input pair
+     - 50/2 um, 100 um2 a side
+     - 0.99 mV
+   * - loads
+     - rppd 1 by 61.4 um
+     - 0.24 mV
+   * - latch pair
+     - 20/2 um, 40 um2
+     - 0.43 mV
+   * - latch cross pairs
+     - 2/0.45 um
+     - about 0.5 mV
+   * - ladder sink against the vbd diode
+     - 8 units of 64 um2
+     - 0.5 mV at 0.5 Vppd
+   * - peak devices against replica
+     - 16 and 16 against 16 instances
+     - about 1.0 mV
+   * - total, root sum of squares
+     -
+     - about 1.7 mV
+
+7.3 Test-mode drive
+-------------------
+
+The testmode benches level their drive before they read: a short run of the
+same deck at the same corner and sample measures the core's 250 MHz gain at
+both swings, and the readings run at the levels it gives. The readings are
+judged against the measured output amplitude. The drive error is printed as
+testmode.drive_error_pct, 0.23 % at worst in the sign-off run of CI on
+revision a950bf0.
+
+8 Verification
 ==============
 
-The sign-off configuration runs every bench at the typical, slow_cold (ss,
-wcs, 3.135 V, -20 C) and fast_hot (ff, bcs, 3.465 V, 85 C) corners, the
-S-parameter rows also at -20, 27 and 85 C on each corner, and the THD and
-test-mode rows with eight fixed-seed mismatch samples. Benches drive the block
-from 50 ohm per side through an 80 pH bump onto a 50 fF pad and load each
-output with the modulator model (bump, pad, 50 ohm to vcc in parallel with
-5 ohm in series with 100 fF). Gain, bandwidth, peaking and stability are taken
+The sign-off configuration of the driver runs every bench at the typical,
+slow_cold (ss, wcs, 3.135 V, -20 C) and fast_hot (ff, bcs, 3.465 V, 85 C)
+corners, the S-parameter rows also at -20, 27 and 85 C on each corner, the
+breakdown row at 3.465 V at both temperature ends, and the THD and test-mode
+rows with eight fixed-seed mismatch samples. Benches drive the block from
+50 ohm per side through an 80 pH bump onto a 50 fF pad and load each output
+with the modulator model. Gain, bandwidth, peaking and stability are taken
 with the electrode across the outputs, and output return loss from a second
-network without it.
+network without it. The drawn output stage has a configuration of its own,
+whose one row is its Sdd22 alone, fed from the interstage, with its coils,
+pads, bumps and the modulator's terminations.
 
 Benches whose logic is idle use the analog core with the sequencer's outputs
 at their idle levels, because an Icarus co-simulation in ngspice cannot be
 reset or run twice in one session. The power, start-up and test-mode benches
 run the whole block with the sequencer.
+
+Each block's shortest bench was also run once at the crossings of the
+specification's ranges (make signal-crossings). The table gives the crossings
+and what failed.
+
+@@CROSSTABLE@@
+
+The level shifter at ss with bcs passives stays in CI as a small
+configuration of its own (that corner, its bench and the row
+level_up_off_state).
+
+9 Open items
+============
+
+The items below are unmet or not yet checked.
+
+- The real-number model, its agreement row and the PAM-4 stretch row are not
+  built.
+- The sequencer's own self-checking bench, its reset test and its route
+  through the OpenROAD flow (setup, hold, route rows) are not built; the
+  Icarus test of swing_seq covers the schedule meanwhile.
+- The stretch bandwidth of 30 GHz is missed at typical at 27 and 85 C and at slow_cold, down to 22.0 GHz (slow_cold, 85 C).
+- The error budget of the swing reading exceeds its allowances for the
+  detector law and for mismatch (Section 7.2), and the MSB edge of the
+  transfer curve lies 0.6 LSB high.
+- Density and antenna rules are not run on the drawn stage alone; they belong
+  to the whole die.

@@ -2,9 +2,9 @@
 .. design_review.rst   review findings and their coverage
 .. ----------------------------------------------------------------------------
 
-=====================
+========================
 dhowdriver design review
-=====================
+========================
 
 1 Findings
 ==========
@@ -138,7 +138,8 @@ signoff/dhowdriver.toml; a figure marked *pending* is on signoff/pending.
 
 The first cut was reviewed from its netlists and from the logs and figures of
 a whole sign-off run (rows R3), and the plan for drawing the output stage was
-read against the specification and the locks (rows RV). Each row was shown by
+read against the specification and the locks (rows RV). The crossed corners
+gave row X-1. Each row was shown by
 the failing case given, and was fixed at its cause without easing a limit.
 The table below lists them.
 
@@ -229,6 +230,18 @@ The table below lists them.
        fails stays in CI only as a small configuration with that corner and
        the bench that missed. The two configurations run side by side.
      - make signal-crossings; CI prints the time of each part
+   * - X-1
+     - At ss with bcs passives (3.135 V, -20 C) the level shifter had a second
+       stable state without vdd_core: the 10 um keeper lost to the cross pMOS
+       and y sat at vcc, so the driver or detector could come up on while vcc
+       rises first. slow_cold showed the same state when the operating point
+       started from it.
+     - serious
+     - A vdd_core absence detector in each shifter clears the latch against
+       the cross pMOS, so the off state is the only one without vdd_core.
+     - signoff/level_up_ss_bcs.toml (row level_up_off_state and the planted
+       fault level_up_weak_clear); det_level_up from the on state at every
+       corner and crossing
    * - RV-4
      - Transient runs are noise-free, and the comparator had no noise estimate
        against the reading budget.

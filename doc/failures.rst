@@ -2,9 +2,9 @@
 .. failures.rst   design failures met and their fixes
 .. ----------------------------------------------------------------------------
 
-========================
+==========================
 dhowdriver design failures
-========================
+==========================
 
 Each failure below was met in simulation or in the layout checks while the
 driver was built. The cause and the fix are given, with the run that showed

@@ -2,9 +2,9 @@
 
 dhowdriver is a linear differential modulator driver for the transmit lane of a
 coherent optical link, built in IHP SG13G2 with npn13G2 HBTs on a 3.3 V supply.
-It drives a 100 ohm differential modulator with 15 dB of gain and a bandwidth
-of 33 GHz at typical (26 GHz at the slow corner and 85 C). A test mode, in
-which an on-chip peak detector and a successive-approximation sequencer report
+It drives a 100 ohm differential modulator with 15.6 dB of gain and a bandwidth
+of 29 GHz at typical (22 GHz at the slow corner and 85 C), with its output
+stage extracted. A test mode, in which an on-chip peak detector and a successive-approximation sequencer report
 the output swing as a 5-bit code, serves the wafer-sort tester. It is
 delivered as a hard block.
 
@@ -19,51 +19,79 @@ delivered as a hard block.
 
 ## Results
 
-The figures below come from the whole sign-off run of this revision
-(`signoff run signoff/dhowdriver.toml`), all on the schematic, because no block
-has been drawn yet. Typical is tt, 3.3 V, 27 C; the worst case is taken over
-the typical, slow_cold (ss, wcs, 3.135 V, -20 C) and fast_hot (ff, bcs,
-3.465 V, 85 C) corners, with the S-parameter rows also at -20, 27 and 85 C on
-each corner. Rows not yet met or not yet built stand in signoff/pending.
+The figures below come from the whole sign-off run of CI on revision a950bf0
+(.ci/run on a clean clone), whose circuits and benches this revision keeps.
+The output stage is drawn, and every figure of the signal chain is taken with
+its capacitance-only extraction inside the otherwise schematic chain
+(extracted); the test-mode readings run the whole block with the
+extracted output stage and the sequencer acting. Typical is tt, 3.3 V, 27 C;
+the worst case is taken over the typical, slow_cold (ss, wcs, 3.135 V, -20 C)
+and fast_hot (ff, bcs, 3.465 V, 85 C) corners, with the S-parameter rows also
+at -20, 27 and 85 C on each corner and eight mismatch samples where the row
+names them. Rows not yet met or not yet built stand in signoff/pending.
 
-| Figure | Limit | Typical | Worst case | Where |
-|---|---|---|---|---|
-| Sdd21 at 1 GHz | at least 12 dB | 15.3 dB | 14.3 dB | slow_cold, 85 C |
-| -3 dB bandwidth | at least 20 GHz | 33.5 GHz | 25.9 GHz | slow_cold, 85 C |
-| Peaking | at most 2 dB | 0 dB | 0 dB | every corner |
-| Sdd11, 0.1 to 14 GHz | at most -10 dB | -19.6 dB | -15.7 dB | fast_hot, -20 C |
-| Sdd22, 0.1 to 14 GHz | at most -10 dB | -21.3 dB | -17.4 dB | slow_cold, 85 C |
-| Rollett mu, 0.1 to 100 GHz | above 1 | 1.08 | 1.07 | fast_hot, -20 C |
-| THD at 1.0 Vppd, 2 GHz | at most 3 % | 1.05 % | 2.46 % | typ, mismatch sample 7 |
-| Largest HBT Vce, 3.465 V, full swing | at most 1.5 V | 1.36 V | 1.38 V | fast_hot, 85 C |
-| Supply power, test mode off | at most 500 mW | 303 mW | | typical only |
-| PRBS7 eye height, 28 Gb/s, 0.25 Vppd in | at least 0.5 V | 1.23 V | 1.10 V | slow_cold |
-| Bias settling | at most 200 ns | 21.4 ns | 24.6 ns | slow_cold |
-| Power-down vcc current | at most 100 uA | 1.2 uA | 1.3 uA | fast_hot |
-| Swing reading at 0.5 Vppd | within 10 % | 5.2 % | 10.4 % (missed) | typ, mismatch sample 5 |
-| Swing reading at 1.0 Vppd | within 10 % | 0.6 % | 9.3 % | typ, mismatch sample 5 |
-| Swing reading, probe-card load | within 10 % | 5.2 %, 0.6 % | | typical only |
+| Figure | Limit | Typical | Worst case | Where | Netlist |
+|---|---|---|---|---|---|
+| Sdd21 at 1 GHz | at least 12 dB | 15.6 dB | 14.4 dB | slow_cold, 85 C | extracted |
+| -3 dB bandwidth | at least 20 GHz | 29.0 GHz | 22.0 GHz | slow_cold, 85 C | extracted |
+| Peaking | at most 2 dB | 0 dB | 0 dB | every corner | extracted |
+| Sdd11, 0.1 to 14 GHz | at most -10 dB | -24.3 dB | -15.7 dB | fast_hot, -20 C | extracted |
+| Sdd22, 0.1 to 14 GHz | at most -10 dB | -15.6 dB | -13.3 dB | slow_cold, 85 C | extracted |
+| Rollett mu, 0.1 to 100 GHz | above 1 | 1.142 at 50 GHz | 1.135 at 53 GHz | slow_cold, -20 C | extracted |
+| THD at 1.0 Vppd, 2 GHz | at most 3 % | 1.05 % | 1.05 % | fast_hot | extracted |
+| THD, 8 mismatch samples | at most 3 % | | 1.61 % | typ, sample 5 | extracted |
+| Largest HBT Vce, 3.465 V, full swing | at most 1.5 V | 1.36 V | 1.38 V | fast_hot, 85 C | extracted |
+| Supply power, test mode off | at most 500 mW | 301.9 mW | | typical only | extracted |
+| PRBS7 eye height, 28 Gb/s, 0.25 Vppd in | at least 0.5 V | 1.23 V | 1.09 V | slow_cold | extracted |
+| Bias settling | at most 200 ns | 21.3 ns | 24.5 ns | slow_cold | extracted |
+| Power-down vcc current | at most 100 uA | 2.75 uA | 2.81 uA | fast_hot | extracted |
+| Swing reading at 0.5 Vppd | within 10 % | 0.64 % | 6.77 % | slow_cold | extracted |
+| Swing reading at 1.0 Vppd | within 10 % | 0.64 % | 5.53 % | slow_cold | extracted |
+| Swing reading at 0.5 Vppd, 8 mismatch samples | within 10 % | | 6.76 % | typ, sample 4 | extracted |
+| Swing reading at 1.0 Vppd, 8 mismatch samples | within 10 % | | 3.93 % | typ, sample 1 | extracted |
+| Swing reading, probe-card load | within 10 % | 0.64 %, 0.64 % | | typical only | extracted |
+| Drawn stage alone, Sdd22 to 14 GHz | at most -10 dB | -16.9 dB | -14.4 dB | slow_cold, 85 C | extracted |
+| Level shifter off without vdd_core | at most 0.3 V | | 4.9e-12 V | ss, bcs passives, 3.135 V, -20 C | schematic |
 
-The stretch bandwidth of 30 GHz is met at typical and fast_hot but not at
-slow_cold and 85 C (25.9 GHz). The model, the drawn output stage and the
-sequencer's flow are not built yet.
+The output stage's own configuration passed (DRC 0 errors, LVS 41 devices
+and 11 ports matched, 562 fF of extracted wiring, 154.0 by 112.5 um), and so
+did the level shifter's crossed-corner configuration. The stretch bandwidth
+of 30 GHz after extraction is met at fast_hot and at typical and -20 C only
+(28.95 GHz at typical and 27 C, 21.97 GHz at slow_cold and 85 C). The model,
+the sequencer's own bench and its OpenROAD flow are not built yet, and stand
+in signoff/pending. The sign-off labels the chain's rows "on the schematic",
+because every block but the output stage is a schematic; "extracted" above is
+the specification's term for that chain with the output stage extracted.
 
 ## Set-up and use
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
-ngspice 45, xschem, Icarus Verilog, Tcl 8.6 with tcllib, and the sign-off
+ngspice 45, xschem, Magic, a Python with the klayout module (`$PYTHON_EXE`,
+for the kit's PCells), Icarus Verilog, Tcl 8.6 with tcllib, and the sign-off
 command `signoff`. Only a last line of SIGNOFF PASS from `signoff` counts as
 signed off. Two commands do the rest on a fresh machine:
 
 ```
-make          # netlists the schematics, runs every bench at typ and prints the table
-make check    # netlists, then runs the project's own tests (last line: N passed, N failed)
+make          # builds every view, runs every bench at typ and prints the table
+make check    # builds, then runs the project's own tests (last line: N passed, N failed)
 ```
 
+`make build` makes the netlists, the sequencer image and the output stage's
+layout (build/layout/output_stage.gds, never committed). Longer runs are make
+targets whose results are recorded in the datasheet: `make signal-offset`
+(THD and offset over 30 mismatch samples), `make signal-density` (resistor
+current densities at fast_hot), `make signal-crossings` (each block's bench at
+the crossed corners), `make transfer` (the swing-reading transfer curve) and
+`make layout-plot` (the layout picture).
+
 The whole sign-off, over corners, temperatures and mismatch samples, is
-`signoff run signoff/dhowdriver.toml`. The continuous-integration script
-`.ci/run` installs Tcl where it is missing, builds everything, runs
-`make check` and the sign-off, and prints signoff/pending.
+`signoff run` on each configuration in signoff/: dhowdriver.toml (every row of
+the driver), output_stage.toml (the drawn stage: DRC, LVS, extraction and its
+own return-loss row) and level_up_ss_bcs.toml (the level shifter at the one
+crossed corner that failed before its repair). The continuous-integration
+script `.ci/run` installs Tcl where it is missing, builds everything, runs
+`make check` and the three sign-off runs side by side, and prints
+signoff/pending.
 
 ## Contents
 
@@ -72,10 +100,12 @@ The table lists where each view is kept.
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells as xschem schematics, each device with the reason for its size |
+| layout | Magic script of the output stage and its PCell step |
 | spice | hand-written SPICE above the leaves: top level, detector, sequencer wrapper, peaking coil |
 | rtl | swing_seq sequencer in SystemVerilog |
-| benches | ngspice testbenches of the sign-off rows, with block benches in benches/blocks |
+| benches | ngspice testbenches of the sign-off rows, with block benches in benches/blocks and the crossed corners in benches/crossed |
 | scripts | Tcl measurement scripts that turn bench data into figures, and the PRBS7 source generator |
 | tests | the project's own tests, with their inputs in tests/cases and planted faults in tests/faults |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | datasheet, design review table and design failures |
+| doc | datasheet, design review table, design failures and the plots |
+| mk | make fragments of the layout, the signal path and the read chain |
