@@ -18,23 +18,12 @@ set target_swings {0.5 1.0 0.5}
 proc read_readings {path} {
     global top_code reading_count
     set readings {}
-    set line_number 0
-    foreach line [split [figures::read_text $path] \n] {
-        incr line_number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {[llength $words] != 3} {
-            error "$path line $line_number: expected index, code and amplitude, found '[string trim $line]'"
-        }
-        lassign $words index code amplitude
-        set where "$path line $line_number"
-        set index [figures::number $index "$where, index"]
-        set code [figures::number $code "$where, code"]
-        set amplitude [figures::number $amplitude "$where, amplitude"]
-        if {$index != [llength $readings] + 1} {
-            error "$where: reading [expr {[llength $readings] + 1}] was due, found index $index"
+    foreach row [figures::read_rows $path 3 "index, code and amplitude"] {
+        lassign $row index code amplitude
+        set due [expr {[llength $readings] + 1}]
+        set where "$path reading $due"
+        if {$index != $due} {
+            error "$where: reading $due was due, found index $index"
         }
         if {$code != round($code) || $code < 0 || $code > $top_code} {
             error "$where: code $code is not a whole number from 0 to $top_code"

@@ -17,34 +17,13 @@ namespace eval transfer {
 # Run files
 # ------------------------------------------------------------------------------
 
-# Lines of fixed word count, every word a number.
-proc transfer::read_lines {path width what} {
-    set rows {}
-    set line_number 0
-    foreach line [split [figures::read_text $path] \n] {
-        incr line_number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {[llength $words] != $width} {
-            error "$path line $line_number: expected $what, found '[string trim $line]'"
-        }
-        lappend rows [lmap word $words {figures::number $word "$path line $line_number"}]
-    }
-    if {[llength $rows] == 0} {
-        error "$path holds no $what"
-    }
-    return $rows
-}
-
 # Readings {swing code law} and strobes {swing trial margin decision} of one
 # run folder, each strobe carrying the swing of its reading.
 proc transfer::read_run {folder} {
     variable top_code
     set readings {}
     set expected 1
-    foreach row [read_lines [figures::input_file $folder transfer.dat] 4 "reading, code, swing and law"] {
+    foreach row [figures::read_rows [figures::input_file $folder transfer.dat] 4 "reading, code, swing and law"] {
         lassign $row index code swing law
         if {$index != $expected} {
             error "$folder/transfer.dat: reading $expected was due, found $index"
@@ -59,7 +38,7 @@ proc transfer::read_run {folder} {
         incr expected
     }
     set strobes {}
-    foreach row [read_lines [figures::input_file $folder strobes.dat] 4 "reading, trial, margin and decision"] {
+    foreach row [figures::read_rows [figures::input_file $folder strobes.dat] 4 "reading, trial, margin and decision"] {
         lassign $row index trial margin decision
         if {$index < 1 || $index > [llength $readings] || $index != round($index)} {
             error "$folder/strobes.dat: reading $index does not exist"

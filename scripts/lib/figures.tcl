@@ -61,6 +61,27 @@ proc figures::number {word what} {
     return [expr {double($word)}]
 }
 
+# Lines of fixed word count, every word a number.
+proc figures::read_rows {path width what} {
+    set rows {}
+    set line_number 0
+    foreach line [split [read_text $path] \n] {
+        incr line_number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[llength $words] != $width} {
+            error "$path line $line_number: expected $what, found '[string trim $line]'"
+        }
+        lappend rows [lmap word $words {number $word "$path line $line_number"}]
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no $what"
+    }
+    return $rows
+}
+
 # ------------------------------------------------------------------------------
 # Column tables (wrdata with wr_singlescale and wr_vecnames)
 # ------------------------------------------------------------------------------
