@@ -189,7 +189,7 @@ C {sg13g2_pr/rppd.sym} 0 150 1 0 {name=RE w=8.000u l=0.562u model=rppd body=gnd 
 T {sets +4 dB with the HBT\nemitter resistance} -60 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RCM w=8.000u l=0.500u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {0.15 V common, holds s1\nbelow vcc - 0.15 V in limiting} 20 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 180 -330 0 0 {name=CCAS model=cap_cmim w=12.910u l=12.910u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 180 -330 2 0 {name=CCAS model=cap_cmim w=12.910u l=12.910u m=1 spiceprefix=X}
 T {cascode base bypass\nat the devices} 200 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -300 0 1 {name=l40 sig_type=std_logic lab=vcas1}
 T {n half mirrors the p half} 420 420 0 0 0.2 0.2 {}

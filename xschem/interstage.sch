@@ -172,7 +172,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=CCE model=cap_cmim w=25.820u l=25.82
 T {decouples the EF2\ncollectors} 20 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 -230 0 0 {name=RCM w=16.000u l=1.011u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {0.25 V common, holds s2 in\nlimiting, 16 um for density} -190 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 240 -350 0 0 {name=CCAS model=cap_cmim w=12.910u l=12.910u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 -350 2 0 {name=CCAS model=cap_cmim w=12.910u l=12.910u m=1 spiceprefix=X}
 T {cascode base bypass\nat the devices} 260 -370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -220 0 1 {name=l39 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 240 -320 0 1 {name=l40 sig_type=std_logic lab=vcas2}
