@@ -318,19 +318,18 @@ mismatch samples at ss with bcs passives, and the level_up_ss_bcs
 configuration, whose planted fault (MNK back at 0.3/10 um) gives 3.135 V.
 
 3.11 Detector operating point lost at ff with wcs passives
-----------------------------------------------------------
+---------------------------------------------------------
 
-At the revision before the read chain's ladder and reference change, det_law
-at ff with wcs passives (3.465 V, 85 C) stopped in its operating point, where
-gmin stepping met a NaN in an HBT self-heating node. The same revision with
-the supplies ramped from zero and the run started from rest settled to
-103.1 mV at 125 mV, the value of the other crossings, so one normal state
-exists and only the solver missed it. With the present ladder the operating
-point converges (102.6 mV at 125 mV). The ramped start is not used in the
-bench, because the detector is then still settling at the first step
-(6.8 mV instead of 83.4 mV at 100 mV), so the bench still depends on the
-operating point converging. Runs: det_law at ff with wcs passives, at both
-revisions.
+det_law at ff with wcs passives (3.465 V, 85 C) stopped in its operating
+point, where gmin stepping met a NaN in an HBT self-heating node. It failed at
+the revision before the read chain's ladder and reference change, converged
+after it, and failed again once the level shifters gained their vdd_core
+detector. With the supplies ramped from zero and the run started from rest
+the detector settles to the value of the other crossings, so one normal state
+exists and only the solver missed it. The bench now ramps both supplies over
+10 ns and lets the detector settle for 400 ns before the first amplitude step,
+and reads 83.0 mV at 100 mV there (81.2 mV at typ). Runs: det_law at ff with
+wcs passives and at typ, make signal-crossings.
 
 4 Logic
 =======
