@@ -4,14 +4,202 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -800 0 0 {name=p1 lab=vcc_det}
-C {iopin.sym} -600 -770 0 0 {name=p2 lab=vdd_core}
-C {iopin.sym} -600 -740 0 0 {name=p3 lab=gnd}
-C {ipin.sym} -600 -710 0 0 {name=p4 lab=inp}
-C {ipin.sym} -600 -680 0 0 {name=p5 lab=inn}
-C {ipin.sym} -600 -650 0 0 {name=p6 lab=clk_h}
-C {opin.sym} -600 -620 0 0 {name=p7 lab=cmp}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MIP
+N -360 -500 -150 -500 {}
+N -150 -500 150 -500 {}
+N 150 -500 860 -500 {}
+N 860 -500 1090 -500 {}
+N 1090 -500 1320 -500 {}
+N 1320 -500 1580 -500 {}
+N 1580 -500 1810 -500 {}
+N 1810 -500 2030 -500 {}
+N 2210 -500 2410 -500 {}
+N 2410 -500 2610 -500 {}
+N 2610 -500 2810 -500 {}
+N -360 300 -280 300 {}
+N -280 300 0 300 {}
+N 0 300 280 300 {}
+N 280 300 860 300 {}
+N 860 300 1450 300 {}
+N 1450 300 2150 300 {}
+N 2150 300 2210 300 {}
+N 2210 300 2350 300 {}
+N 2350 300 2410 300 {}
+N 2410 300 2610 300 {}
+N 2610 300 2730 300 {}
+N -150 -410 -150 -500 {}
+N 150 -410 150 -500 {}
+N -150 -350 -150 -280 {}
+N -150 -280 -150 -250 {}
+N 150 -350 150 -320 {}
+N 150 -320 150 -250 {}
+N -150 -190 -150 -90 {}
+N 150 -190 150 -90 {}
+N -150 -30 -150 20 {}
+N -150 20 0 20 {}
+N 0 20 150 20 {}
+N 150 20 150 -30 {}
+N 0 20 0 70 {}
+N 0 130 0 300 {}
+N -150 -220 -130 -220 {}
+N -130 -220 -130 -160 {}
+N 150 -220 130 -220 {}
+N 130 -220 130 -160 {}
+N -150 -60 -130 -60 {}
+N -130 -60 -130 -10 {}
+N 150 -60 130 -60 {}
+N 130 -60 130 -10 {}
+N -360 -60 -280 -60 {}
+N -280 -60 -190 -60 {}
+N -280 -60 -280 -10 {}
+N -280 50 -280 300 {}
+N 340 -60 280 -60 {}
+N 280 -60 190 -60 {}
+N 280 -60 280 -10 {}
+N 280 50 280 300 {}
+N -150 -280 800 -280 {}
+N 800 -280 800 -60 {}
+N 800 -60 1050 -60 {}
+N 150 -320 760 -320 {}
+N 760 -320 760 200 {}
+N 760 200 860 200 {}
+N 860 200 1910 200 {}
+N 1910 200 1910 -60 {}
+N 1910 -60 1850 -60 {}
+N 860 260 860 300 {}
+N 1090 -410 1090 -500 {}
+N 1090 -380 1110 -380 {}
+N 1110 -380 1110 -410 {}
+N 1110 -410 1090 -410 {}
+N 1810 -410 1810 -500 {}
+N 1810 -380 1790 -380 {}
+N 1790 -380 1790 -410 {}
+N 1790 -410 1810 -410 {}
+N 1320 -410 1320 -500 {}
+N 1320 -380 1300 -380 {}
+N 1300 -380 1300 -410 {}
+N 1300 -410 1320 -410 {}
+N 1580 -410 1580 -500 {}
+N 1580 -380 1600 -380 {}
+N 1600 -380 1600 -410 {}
+N 1600 -410 1580 -410 {}
+N 860 -410 860 -500 {}
+N 860 -380 880 -380 {}
+N 880 -380 880 -410 {}
+N 880 -410 860 -410 {}
+N 2030 -410 2030 -500 {}
+N 2030 -380 2010 -380 {}
+N 2010 -380 2010 -410 {}
+N 2010 -410 2030 -410 {}
+N 1090 -350 1090 -320 {}
+N 1090 -320 1090 -300 {}
+N 1090 -300 1090 -250 {}
+N 1810 -350 1810 -330 {}
+N 1810 -330 1810 -320 {}
+N 1810 -320 1810 -280 {}
+N 1810 -280 1810 -250 {}
+N 1050 -380 1030 -380 {}
+N 1030 -380 1030 -280 {}
+N 1030 -280 1030 -220 {}
+N 1030 -220 1050 -220 {}
+N 1850 -380 1870 -380 {}
+N 1870 -380 1870 -300 {}
+N 1870 -300 1870 -220 {}
+N 1870 -220 1850 -220 {}
+N 1090 -300 1870 -300 {}
+N 1810 -280 1030 -280 {}
+N 1320 -350 1320 -320 {}
+N 1320 -320 1090 -320 {}
+N 1580 -350 1580 -320 {}
+N 1580 -320 1810 -320 {}
+N 1090 -190 1090 -140 {}
+N 1090 -140 1090 -90 {}
+N 1810 -190 1810 -140 {}
+N 1810 -140 1810 -90 {}
+N 860 -350 860 -140 {}
+N 860 -140 1090 -140 {}
+N 2030 -350 2030 -140 {}
+N 2030 -140 1810 -140 {}
+N 1090 -220 1110 -220 {}
+N 1110 -220 1110 -160 {}
+N 1810 -220 1790 -220 {}
+N 1790 -220 1790 -160 {}
+N 1090 -60 1110 -60 {}
+N 1110 -60 1110 -20 {}
+N 1810 -60 1790 -60 {}
+N 1790 -60 1790 -20 {}
+N 1090 -30 1090 0 {}
+N 1090 0 1450 0 {}
+N 1450 0 1810 0 {}
+N 1810 0 1810 -30 {}
+N 1450 0 1450 70 {}
+N 1310 100 1410 100 {}
+N 1450 130 1450 300 {}
+N 1450 100 1470 100 {}
+N 1470 100 1470 130 {}
+N 1470 130 1450 130 {}
+N 2210 -190 2210 -500 {}
+N 2210 -160 2230 -160 {}
+N 2230 -160 2230 -190 {}
+N 2230 -190 2210 -190 {}
+N 2210 70 2210 300 {}
+N 2210 40 2230 40 {}
+N 2230 40 2230 70 {}
+N 2230 70 2210 70 {}
+N 2210 -130 2210 -30 {}
+N 2210 -30 2210 10 {}
+N 2150 -330 2150 -160 {}
+N 2150 -160 2150 -30 {}
+N 2150 -30 2150 40 {}
+N 2150 40 2170 40 {}
+N 2150 -160 2170 -160 {}
+N 2410 -190 2410 -500 {}
+N 2410 -160 2430 -160 {}
+N 2430 -160 2430 -190 {}
+N 2430 -190 2410 -190 {}
+N 2410 70 2410 300 {}
+N 2410 40 2430 40 {}
+N 2430 40 2430 70 {}
+N 2430 70 2410 70 {}
+N 2410 -130 2410 -30 {}
+N 2410 -30 2410 10 {}
+N 2350 -300 2350 -160 {}
+N 2350 -160 2350 -30 {}
+N 2350 -30 2350 40 {}
+N 2350 40 2370 40 {}
+N 2350 -160 2370 -160 {}
+N 2610 -190 2610 -500 {}
+N 2610 -160 2630 -160 {}
+N 2630 -160 2630 -190 {}
+N 2630 -190 2610 -190 {}
+N 2610 70 2610 300 {}
+N 2610 40 2630 40 {}
+N 2630 40 2630 70 {}
+N 2630 70 2610 70 {}
+N 2610 -130 2610 -30 {}
+N 2610 -30 2610 10 {}
+N 2550 -30 2550 -160 {}
+N 2550 -30 2550 40 {}
+N 2550 40 2570 40 {}
+N 2550 -160 2570 -160 {}
+N 1810 -330 2150 -330 {}
+N 1870 -300 2350 -300 {}
+N 2410 -30 2550 -30 {}
+N 2610 -30 2730 -30 {}
+N 2730 -30 2810 -30 {}
+N 2730 -30 2730 10 {}
+N 2730 70 2730 300 {}
+N 2150 40 2150 100 {}
+N 2150 160 2150 300 {}
+N 2350 40 2350 100 {}
+N 2350 160 2350 300 {}
+C {iopin.sym} -360 -500 0 1 {name=p1 lab=vcc_det}
+C {iopin.sym} 2810 -500 0 0 {name=p2 lab=vdd_core}
+C {iopin.sym} -360 300 0 1 {name=p3 lab=gnd}
+C {ipin.sym} -360 -60 0 0 {name=p4 lab=inp}
+C {ipin.sym} 340 -60 0 1 {name=p5 lab=inn}
+C {ipin.sym} 1310 100 0 0 {name=p6 lab=clk_h}
+C {opin.sym} 2810 -30 0 0 {name=p7 lab=cmp}
+C {sg13g2_pr/sg13_hv_nmos.sym} -170 -60 0 0 {name=MIP
 l=2u
 w=50u
 ng=10
@@ -19,12 +207,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l8 sig_type=std_logic lab=qa}
-C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 20 30 0 0 {name=l10 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 20 0 0 0 {name=l11 sig_type=std_logic lab=gnd}
-T {100 um2 thick-oxide input: 1.0 mV pair sigma, no junction on inp} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MIN
+T {100 um2 thick-oxide input,
+1.0 mV pair sigma,
+no junction on inp} -480 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 170 -60 0 1 {name=MIN
 l=2u
 w=50u
 ng=10
@@ -32,12 +218,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 0 0 {name=l12 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 280 0 0 0 {name=l13 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 320 30 0 0 {name=l14 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 320 0 0 0 {name=l15 sig_type=std_logic lab=gnd}
-T {matches MIP} 340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MKP
+T {matches MIP} 220 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -170 -220 0 0 {name=MKP
 l=0.45u
 w=10u
 ng=2
@@ -45,12 +227,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -130 0 0 {name=l200 sig_type=std_logic lab=pa}
-C {lab_pin.sym} -20 -100 0 0 {name=l201 sig_type=std_logic lab=vcc_det}
-C {lab_pin.sym} 20 -70 0 0 {name=l202 sig_type=std_logic lab=qa}
-C {lab_pin.sym} 20 -100 0 0 {name=l203 sig_type=std_logic lab=gnd}
-T {cascode: keeps the latch kickback off inp and the Miller load off lad} 40 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=MKN
+T {cascode keeps the latch
+kickback off inp and the
+Miller load off lad} -480 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 170 -220 0 1 {name=MKN
 l=0.45u
 w=10u
 ng=2
@@ -58,12 +238,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -130 0 0 {name=l204 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 280 -100 0 0 {name=l205 sig_type=std_logic lab=vcc_det}
-C {lab_pin.sym} 320 -70 0 0 {name=l206 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 320 -100 0 0 {name=l207 sig_type=std_logic lab=gnd}
-T {matches MKP} 340 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 150 200 0 0 {name=RT
+T {matches MKP} 240 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RT
 w=1e-6
 l=104.20e-6
 model=rppd
@@ -72,10 +248,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 150 170 0 0 {name=l16 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 150 230 0 0 {name=l17 sig_type=std_logic lab=gnd}
-T {27 kohm tail, about 40 uA} 190 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RLP
+T {27 kohm tail,
+about 40 uA} 20 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -150 -380 0 1 {name=RLP
 w=1e-6
 l=61.36e-6
 model=rppd
@@ -84,10 +259,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 0 -230 0 0 {name=l18 sig_type=std_logic lab=vcc_det}
-C {lab_pin.sym} 0 -170 0 0 {name=l19 sig_type=std_logic lab=pa}
-T {16 kohm load: gain near 3 divides the latch offset} 40 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RLN
+T {16 kohm load, gain near 3
+divides the latch offset} -480 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 150 -380 0 0 {name=RLN
 w=1e-6
 l=61.36e-6
 model=rppd
@@ -96,10 +270,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 300 -230 0 0 {name=l20 sig_type=std_logic lab=vcc_det}
-C {lab_pin.sym} 300 -170 0 0 {name=l21 sig_type=std_logic lab=pb}
-T {matches RLP} 340 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=MST
+T {matches RLP} 300 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1430 100 0 0 {name=MST
 l=0.45u
 w=4u
 ng=1
@@ -107,12 +279,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 270 0 0 {name=l22 sig_type=std_logic lab=st}
-C {lab_pin.sym} 980 300 0 0 {name=l23 sig_type=std_logic lab=clk_h}
-C {lab_pin.sym} 1020 330 0 0 {name=l24 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1020 300 0 0 {name=l25 sig_type=std_logic lab=gnd}
-T {latch tail} 1040 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MSA1
+T {latch tail} 1470 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1070 -60 0 0 {name=MSA1
 l=2u
 w=20u
 ng=4
@@ -120,12 +288,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 70 0 0 {name=l26 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 880 100 0 0 {name=l27 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 920 130 0 0 {name=l28 sig_type=std_logic lab=st}
-C {lab_pin.sym} 920 100 0 0 {name=l29 sig_type=std_logic lab=gnd}
-T {40 um2 latch input, 1.6 mV pair sigma before the preamplifier gain} 940 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=MSA2
+T {MSA1: 40 um2 latch input,
+1.6 mV pair sigma before
+the preamplifier gain} 780 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1830 -60 0 1 {name=MSA2
 l=2u
 w=20u
 ng=4
@@ -133,12 +299,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 70 0 0 {name=l30 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1080 100 0 0 {name=l31 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1120 130 0 0 {name=l32 sig_type=std_logic lab=st}
-C {lab_pin.sym} 1120 100 0 0 {name=l33 sig_type=std_logic lab=gnd}
-T {matches MSA1} 1140 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -100 0 0 {name=MC1
+T {matches MSA1} 1840 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1070 -220 0 0 {name=MC1
 l=0.45u
 w=2u
 ng=1
@@ -146,12 +308,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -130 0 0 {name=l34 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 880 -100 0 0 {name=l35 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 920 -70 0 0 {name=l36 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 920 -100 0 0 {name=l37 sig_type=std_logic lab=gnd}
-T {cross-coupled pair} 940 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=MC2
+T {MC1, MC2: cross-coupled pair} 1300 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1830 -220 0 1 {name=MC2
 l=0.45u
 w=2u
 ng=1
@@ -159,12 +317,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -130 0 0 {name=l38 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1080 -100 0 0 {name=l39 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1120 -70 0 0 {name=l40 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1120 -100 0 0 {name=l41 sig_type=std_logic lab=gnd}
-T {cross-coupled pair} 1140 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MP1
+C {sg13g2_pr/sg13_hv_pmos.sym} 1070 -380 0 0 {name=MP1
 l=0.45u
 w=2u
 ng=1
@@ -172,12 +325,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -270 0 0 {name=l42 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 880 -300 0 0 {name=l43 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 920 -330 0 0 {name=l44 sig_type=std_logic lab=vcc_det}
-C {lab_pin.sym} 920 -300 0 0 {name=l45 sig_type=std_logic lab=vcc_det}
-T {cross-coupled load} 940 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MP2
+T {MP1, MP2: cross-coupled load} 1340 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1830 -380 0 1 {name=MP2
 l=0.45u
 w=2u
 ng=1
@@ -185,12 +334,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -270 0 0 {name=l46 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1080 -300 0 0 {name=l47 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1120 -330 0 0 {name=l48 sig_type=std_logic lab=vcc_det}
-C {lab_pin.sym} 1120 -300 0 0 {name=l49 sig_type=std_logic lab=vcc_det}
-T {cross-coupled load} 1140 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -300 0 0 {name=MR1
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -380 0 1 {name=MR1
 l=0.45u
 w=1u
 ng=1
@@ -198,12 +342,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -270 0 0 {name=l50 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1280 -300 0 0 {name=l51 sig_type=std_logic lab=clk_h}
-C {lab_pin.sym} 1320 -330 0 0 {name=l52 sig_type=std_logic lab=vcc_det}
-C {lab_pin.sym} 1320 -300 0 0 {name=l53 sig_type=std_logic lab=vcc_det}
-T {reset} 1340 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=MR2
+T {reset} 1310 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -380 0 0 {name=MR2
 l=0.45u
 w=1u
 ng=1
@@ -211,12 +351,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -270 0 0 {name=l54 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1480 -300 0 0 {name=l55 sig_type=std_logic lab=clk_h}
-C {lab_pin.sym} 1520 -330 0 0 {name=l56 sig_type=std_logic lab=vcc_det}
-C {lab_pin.sym} 1520 -300 0 0 {name=l57 sig_type=std_logic lab=vcc_det}
-T {reset} 1540 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -300 0 0 {name=MR3
+T {reset} 1550 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -380 0 0 {name=MR3
 l=0.45u
 w=1u
 ng=1
@@ -224,12 +360,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 -270 0 0 {name=l58 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1680 -300 0 0 {name=l59 sig_type=std_logic lab=clk_h}
-C {lab_pin.sym} 1720 -330 0 0 {name=l60 sig_type=std_logic lab=vcc_det}
-C {lab_pin.sym} 1720 -300 0 0 {name=l61 sig_type=std_logic lab=vcc_det}
-T {reset} 1740 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -300 0 0 {name=MR4
+T {reset} 800 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2050 -380 0 1 {name=MR4
 l=0.45u
 w=1u
 ng=1
@@ -237,12 +369,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 -270 0 0 {name=l62 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1880 -300 0 0 {name=l63 sig_type=std_logic lab=clk_h}
-C {lab_pin.sym} 1920 -330 0 0 {name=l64 sig_type=std_logic lab=vcc_det}
-C {lab_pin.sym} 1920 -300 0 0 {name=l65 sig_type=std_logic lab=vcc_det}
-T {reset} 1940 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -100 0 0 {name=MDP
+T {reset} 1920 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2390 -160 0 0 {name=MDP
 l=0.45u
 w=2u
 ng=1
@@ -250,12 +378,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2320 -70 0 0 {name=l66 sig_type=std_logic lab=z}
-C {lab_pin.sym} 2280 -100 0 0 {name=l67 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 2320 -130 0 0 {name=l68 sig_type=std_logic lab=vdd_core}
-C {lab_pin.sym} 2320 -100 0 0 {name=l69 sig_type=std_logic lab=vdd_core}
-T {off while o1 is above vdd_core} 2340 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 100 0 0 {name=MDN
+T {MDP: off while o1
+is above vdd_core} 2370 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2390 40 0 0 {name=MDN
 l=0.45u
 w=1u
 ng=1
@@ -263,12 +388,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2320 70 0 0 {name=l70 sig_type=std_logic lab=z}
-C {lab_pin.sym} 2280 100 0 0 {name=l71 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 2320 130 0 0 {name=l72 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2320 100 0 0 {name=l73 sig_type=std_logic lab=gnd}
-T {takes the 3.3 V gate swing} 2340 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -100 0 0 {name=MEP
+T {MDN: takes the 3.3 V
+gate swing} 2370 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2190 -160 0 0 {name=MEP
 l=0.45u
 w=2u
 ng=1
@@ -276,12 +398,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -70 0 0 {name=l74 sig_type=std_logic lab=zd}
-C {lab_pin.sym} 2580 -100 0 0 {name=l75 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 2620 -130 0 0 {name=l76 sig_type=std_logic lab=vdd_core}
-C {lab_pin.sym} 2620 -100 0 0 {name=l77 sig_type=std_logic lab=vdd_core}
-T {dummy, balances the latch load} 2640 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 100 0 0 {name=MEN
+T {MEP: dummy, balances
+the latch load} 2170 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2190 40 0 0 {name=MEN
 l=0.45u
 w=1u
 ng=1
@@ -289,12 +408,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 70 0 0 {name=l78 sig_type=std_logic lab=zd}
-C {lab_pin.sym} 2580 100 0 0 {name=l79 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 2620 130 0 0 {name=l80 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2620 100 0 0 {name=l81 sig_type=std_logic lab=gnd}
-T {dummy} 2640 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -100 0 0 {name=MOP
+T {MEN: dummy} 2170 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2590 -160 0 0 {name=MOP
 l=0.13u
 w=2u
 ng=1
@@ -302,12 +417,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2920 -70 0 0 {name=l82 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} 2880 -100 0 0 {name=l83 sig_type=std_logic lab=z}
-C {lab_pin.sym} 2920 -130 0 0 {name=l84 sig_type=std_logic lab=vdd_core}
-C {lab_pin.sym} 2920 -100 0 0 {name=l85 sig_type=std_logic lab=vdd_core}
-T {core driver into the sequencer bridge} 2940 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 100 0 0 {name=MON
+T {MOP: core driver into
+the sequencer bridge} 2570 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2590 40 0 0 {name=MON
 l=0.13u
 w=1u
 ng=1
@@ -315,36 +427,45 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2920 70 0 0 {name=l86 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} 2880 100 0 0 {name=l87 sig_type=std_logic lab=z}
-C {lab_pin.sym} 2920 130 0 0 {name=l88 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2920 100 0 0 {name=l89 sig_type=std_logic lab=gnd}
-T {core driver} 2940 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l90 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 0 430 0 0 {name=l91 sig_type=std_logic lab=gnd}
-T {wire load inp} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 370 0 0 {name=l92 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 300 430 0 0 {name=l93 sig_type=std_logic lab=gnd}
-T {wire load inn} 340 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 370 0 0 {name=l94 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 600 430 0 0 {name=l95 sig_type=std_logic lab=gnd}
-T {wire load pa} 640 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 400 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 700 370 0 0 {name=l96 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 700 430 0 0 {name=l97 sig_type=std_logic lab=gnd}
-T {wire load pb} 740 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 400 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1300 370 0 0 {name=l98 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1300 430 0 0 {name=l99 sig_type=std_logic lab=gnd}
-T {wire load o1} 1340 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1400 370 0 0 {name=l100 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1400 430 0 0 {name=l101 sig_type=std_logic lab=gnd}
-T {wire load o2} 1440 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 400 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2900 370 0 0 {name=l102 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} 2900 430 0 0 {name=l103 sig_type=std_logic lab=gnd}
-T {wire load cmp} 2940 380 0 0 0.2 0.2 {}
+T {MON: core driver} 2570 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -280 20 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+T {wire load inp} -265 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 280 20 0 1 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+T {wire load inn} 200 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 -30 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+T {wire load pa} 895 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 860 230 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+T {wire load pb} 875 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2350 130 0 1 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+T {wire load o1} 2270 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2150 130 0 1 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+T {wire load o2} 2070 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2730 40 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+T {wire load cmp} 2745 80 0 0 0.2 0.2 {}
+C {lab_pin.sym} -190 -220 0 0 {name=l1 sig_type=std_logic lab=vcc_det}
+C {lab_pin.sym} 190 -220 0 1 {name=l2 sig_type=std_logic lab=vcc_det}
+C {lab_pin.sym} -130 -160 0 1 {name=l3 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 130 -160 0 0 {name=l4 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -130 -10 0 1 {name=l5 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 130 -10 0 0 {name=l6 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1110 -160 0 1 {name=l7 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1790 -160 0 0 {name=l8 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1110 -20 0 1 {name=l9 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1790 -20 0 0 {name=l10 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 880 0 0 0 {name=l11 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 820 -380 0 0 {name=l12 sig_type=std_logic lab=clk_h}
+C {lab_pin.sym} 1360 -380 0 1 {name=l13 sig_type=std_logic lab=clk_h}
+C {lab_pin.sym} 1540 -380 0 0 {name=l14 sig_type=std_logic lab=clk_h}
+C {lab_pin.sym} 2070 -380 0 1 {name=l15 sig_type=std_logic lab=clk_h}
+C {lab_wire.sym} -60 20 0 0 {name=l16 sig_type=std_logic lab=ct}
+C {lab_wire.sym} -150 -120 0 0 {name=l17 sig_type=std_logic lab=qa}
+C {lab_wire.sym} 150 -120 0 1 {name=l18 sig_type=std_logic lab=qb}
+C {lab_wire.sym} 40 -280 0 0 {name=l19 sig_type=std_logic lab=pa}
+C {lab_wire.sym} 260 -320 0 0 {name=l20 sig_type=std_logic lab=pb}
+C {lab_wire.sym} 1310 0 0 0 {name=l21 sig_type=std_logic lab=st}
+C {lab_wire.sym} 1010 -140 0 0 {name=l22 sig_type=std_logic lab=x1}
+C {lab_wire.sym} 1890 -140 0 0 {name=l23 sig_type=std_logic lab=x2}
+C {lab_wire.sym} 1170 -300 0 0 {name=l24 sig_type=std_logic lab=o1}
+C {lab_wire.sym} 1750 -280 0 0 {name=l25 sig_type=std_logic lab=o2}
+C {lab_wire.sym} 2470 -30 0 0 {name=l26 sig_type=std_logic lab=z}
+C {lab_wire.sym} 2210 -60 0 0 {name=l27 sig_type=std_logic lab=zd}
