@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-N -360 -500 -150 -500 {}
+N -880 -500 -150 -500 {}
 N -150 -500 150 -500 {}
 N 150 -500 860 -500 {}
 N 860 -500 1090 -500 {}
@@ -15,7 +15,7 @@ N 1810 -500 2030 -500 {}
 N 2210 -500 2410 -500 {}
 N 2410 -500 2610 -500 {}
 N 2610 -500 2810 -500 {}
-N -360 300 -280 300 {}
+N -880 300 -280 300 {}
 N -280 300 0 300 {}
 N 0 300 280 300 {}
 N 280 300 860 300 {}
@@ -48,7 +48,7 @@ N -150 -60 -130 -60 {}
 N -130 -60 -130 -10 {}
 N 150 -60 130 -60 {}
 N 130 -60 130 -10 {}
-N -360 -60 -280 -60 {}
+N -880 -60 -280 -60 {}
 N -280 -60 -190 -60 {}
 N -280 -60 -280 -10 {}
 N -280 50 -280 300 {}
@@ -192,10 +192,10 @@ N 2150 40 2150 100 {}
 N 2150 160 2150 300 {}
 N 2350 40 2350 100 {}
 N 2350 160 2350 300 {}
-C {iopin.sym} -360 -500 0 1 {name=p1 lab=vcc_det}
+C {iopin.sym} -880 -500 0 1 {name=p1 lab=vcc_det}
 C {iopin.sym} 2810 -500 0 0 {name=p2 lab=vdd_core}
-C {iopin.sym} -360 300 0 1 {name=p3 lab=gnd}
-C {ipin.sym} -360 -60 0 0 {name=p4 lab=inp}
+C {iopin.sym} -880 300 0 1 {name=p3 lab=gnd}
+C {ipin.sym} -880 -60 0 0 {name=p4 lab=inp}
 C {ipin.sym} 340 -60 0 1 {name=p5 lab=inn}
 C {ipin.sym} 1310 100 0 0 {name=p6 lab=clk_h}
 C {opin.sym} 2810 -30 0 0 {name=p7 lab=cmp}
