@@ -4,21 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {bias.sch   npn13G2 bias lines from iref with en gating} -1200 -800 0 0 0.4 0.4 {}
-C {iopin.sym} -1200 -600 0 0 {name=p1 lab=vcc}
-C {iopin.sym} -1200 -570 0 0 {name=p2 lab=gnd}
-C {ipin.sym} -1200 -540 0 0 {name=p3 lab=iref}
-C {ipin.sym} -1200 -510 0 0 {name=p4 lab=en_h}
-C {ipin.sym} -1200 -300 0 0 {name=p11 lab=test_hb}
-C {opin.sym} -1200 -480 0 0 {name=p5 lab=vbn}
-C {opin.sym} -1200 -450 0 0 {name=p6 lab=vbt}
-C {opin.sym} -1200 -420 0 0 {name=p7 lab=vbd}
-C {opin.sym} -1200 -390 0 0 {name=p8 lab=vcas1}
-C {opin.sym} -1200 -360 0 0 {name=p9 lab=vcas2}
-C {opin.sym} -1200 -330 0 0 {name=p10 lab=vcas3}
-
-T {enable inverter} -960 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -900 -600 0 0 {name=MINP
+C {iopin.sym} -1760 -820 0 0 {name=p1 lab=vcc}
+C {iopin.sym} -1760 100 0 0 {name=p2 lab=gnd}
+C {ipin.sym} -1080 -240 0 0 {name=p3 lab=iref}
+C {ipin.sym} -1720 -480 0 0 {name=p4 lab=en_h}
+C {ipin.sym} -1720 -200 0 0 {name=p11 lab=test_hb}
+C {opin.sym} 1400 -450 0 0 {name=p5 lab=vbn}
+C {opin.sym} 2300 -450 0 0 {name=p6 lab=vbt}
+C {opin.sym} 500 -360 0 0 {name=p7 lab=vbd}
+C {opin.sym} 2920 -620 0 0 {name=p8 lab=vcas1}
+C {opin.sym} 3120 -500 0 0 {name=p9 lab=vcas2}
+C {opin.sym} 3320 -380 0 0 {name=p10 lab=vcas3}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1600 -560 0 0 {name=MINP
 l=0.45u
 w=1u
 ng=1
@@ -26,12 +23,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -880 -630 0 1 {name=l1 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -920 -600 0 0 {name=l2 sig_type=std_logic lab=en_h}
-C {lab_pin.sym} -880 -570 0 1 {name=l3 sig_type=std_logic lab=en_hb}
-C {lab_pin.sym} -880 -600 0 1 {name=l4 sig_type=std_logic lab=vcc}
-T {drives only clamp gates} -860 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 -450 0 0 {name=MINN
+C {sg13g2_pr/sg13_hv_nmos.sym} -1600 -400 0 0 {name=MINN
 l=0.45u
 w=0.5u
 ng=1
@@ -39,14 +31,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -880 -480 0 1 {name=l5 sig_type=std_logic lab=en_hb}
-C {lab_pin.sym} -920 -450 0 0 {name=l6 sig_type=std_logic lab=en_h}
-C {lab_pin.sym} -880 -420 0 1 {name=l7 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -880 -450 0 1 {name=l8 sig_type=std_logic lab=gnd}
-T {half of MINP for a mid trip point} -860 -510 0 0 0.2 0.2 {}
-
-T {start-up leg} -960 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -900 -150 0 0 {name=MSUP
+C {sg13g2_pr/sg13_hv_pmos.sym} -1300 -560 0 0 {name=MSUP
 l=20u
 w=0.3u
 ng=1
@@ -54,12 +39,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -880 -180 0 1 {name=l9 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -920 -150 0 0 {name=l10 sig_type=std_logic lab=en_hb}
-C {lab_pin.sym} -880 -120 0 1 {name=l11 sig_type=std_logic lab=g_su}
-C {lab_pin.sym} -880 -150 0 1 {name=l12 sig_type=std_logic lab=vcc}
-T {long and weak: a few uA that MSUD must overpower} -860 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 0 0 0 {name=MSUD
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 -340 0 0 {name=MSUD
 l=1u
 w=1u
 ng=1
@@ -67,12 +47,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -880 -30 0 1 {name=l13 sig_type=std_logic lab=g_su}
-C {lab_pin.sym} -920 0 0 0 {name=l14 sig_type=std_logic lab=vx}
-C {lab_pin.sym} -880 30 0 1 {name=l15 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -880 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
-T {turns the leg off once vx passes its threshold} -860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 150 0 0 {name=MSUOFF
+C {sg13g2_pr/sg13_hv_nmos.sym} -1160 -340 0 0 {name=MSUOFF
 l=0.45u
 w=0.5u
 ng=1
@@ -80,12 +55,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -880 120 0 1 {name=l17 sig_type=std_logic lab=g_su}
-C {lab_pin.sym} -920 150 0 0 {name=l18 sig_type=std_logic lab=en_hb}
-C {lab_pin.sym} -880 180 0 1 {name=l19 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -880 150 0 1 {name=l20 sig_type=std_logic lab=gnd}
-T {holds the leg off in power-down} -860 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 300 0 0 {name=MSU
+C {sg13g2_pr/sg13_hv_nmos.sym} -1020 -450 0 0 {name=MSU
 l=0.45u
 w=2u
 ng=1
@@ -93,14 +63,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -880 270 0 1 {name=l21 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -920 300 0 0 {name=l22 sig_type=std_logic lab=g_su}
-C {lab_pin.sym} -880 330 0 1 {name=l23 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -880 300 0 1 {name=l24 sig_type=std_logic lab=gnd}
-T {kicks the iref pin up, off with gate low} -860 240 0 0 0.2 0.2 {}
-
-T {reference and its helper} -660 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -600 -600 0 0 {name=RHREF
+C {sg13g2_pr/rppd.sym} -480 -400 0 0 {name=RHREF
 w=0.5e-6
 l=41.57e-6
 model=rppd
@@ -109,20 +72,12 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} -600 -630 0 0 {name=l25 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -600 -570 0 0 {name=l26 sig_type=std_logic lab=hr_c}
-T {21.5k: QHREF under 1.5 V at 3.465 V} -580 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -600 -450 0 0 {name=QHREF
+C {sg13g2_pr/npn13G2.sym} -500 -230 0 0 {name=QHREF
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {lab_pin.sym} -580 -480 0 1 {name=l27 sig_type=std_logic lab=hr_c}
-C {lab_pin.sym} -620 -450 0 0 {name=l28 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -580 -420 0 1 {name=l29 sig_type=std_logic lab=vx}
-C {lab_pin.sym} -580 -450 0 1 {name=l30 sig_type=std_logic lab=gnd}
-T {beta helper, about 50 uA} -560 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -600 -300 0 0 {name=RREFC
+C {sg13g2_pr/rppd.sym} -600 -230 0 0 {name=RREFC
 w=1e-6
 l=22.945e-6
 model=rppd
@@ -131,19 +86,11 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} -600 -330 0 0 {name=l31 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -600 -270 0 0 {name=l32 sig_type=std_logic lab=ref_c}
-T {6k: drops 0.6 V so QREF stays under 1.5 V} -580 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -600 -150 0 0 {name=QREF
+C {sg13g2_pr/npn13G2.sym} -580 -120 0 1 {name=QREF
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {lab_pin.sym} -580 -180 0 1 {name=l33 sig_type=std_logic lab=ref_c}
-C {lab_pin.sym} -620 -150 0 0 {name=l34 sig_type=std_logic lab=vx}
-C {lab_pin.sym} -580 -120 0 1 {name=l35 sig_type=std_logic lab=ref_e}
-C {lab_pin.sym} -580 -150 0 1 {name=l36 sig_type=std_logic lab=gnd}
-T {unit device at 100 uA} -560 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -600 0 0 0 {name=RREFE
 w=1e-6
 l=11.337e-6
@@ -153,10 +100,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} -600 -30 0 0 {name=l37 sig_type=std_logic lab=ref_e}
-C {lab_pin.sym} -600 30 0 0 {name=l38 sig_type=std_logic lab=gnd}
-T {3k: 0.3 V, ten times the 300 ohm sinks} -580 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -600 150 0 0 {name=RBX
+C {sg13g2_pr/rppd.sym} -480 0 0 0 {name=RBX
 w=0.5e-6
 l=42.543e-6
 model=rppd
@@ -165,10 +109,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} -600 120 0 0 {name=l39 sig_type=std_logic lab=vx}
-C {lab_pin.sym} -600 180 0 0 {name=l40 sig_type=std_logic lab=gnd}
-T {22k bleed sets the helper current} -580 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 300 0 0 {name=MREFOFF
+C {sg13g2_pr/sg13_hv_nmos.sym} -820 -200 0 0 {name=MREFOFF
 l=0.45u
 w=2u
 ng=1
@@ -176,12 +117,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -580 270 0 1 {name=l41 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -620 300 0 0 {name=l42 sig_type=std_logic lab=en_hb}
-C {lab_pin.sym} -580 330 0 1 {name=l43 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -580 300 0 1 {name=l44 sig_type=std_logic lab=gnd}
-T {steers iref to gnd and clamps the helper base} -560 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 450 0 0 {name=MVXOFF
+C {sg13g2_pr/sg13_hv_nmos.sym} -360 0 0 0 {name=MVXOFF
 l=0.45u
 w=2u
 ng=1
@@ -189,14 +125,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -580 420 0 1 {name=l179 sig_type=std_logic lab=vx}
-C {lab_pin.sym} -620 450 0 0 {name=l180 sig_type=std_logic lab=en_hb}
-C {lab_pin.sym} -580 480 0 1 {name=l181 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -580 450 0 1 {name=l182 sig_type=std_logic lab=gnd}
-T {holds vx low: with 22k alone, avalanche base current of QS1 and QS2 latches them on} -560 390 0 0 0.2 0.2 {}
-
-T {pmos mirror and vbd} -360 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -600 0 0 {name=MP0
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -700 0 0 {name=MP0
 l=1u
 w=20u
 ng=4
@@ -204,12 +133,7 @@ m=10
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -280 -630 0 1 {name=l45 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -320 -600 0 0 {name=l46 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -280 -570 0 1 {name=l47 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -280 -600 0 1 {name=l48 sig_type=std_logic lab=vcc}
-T {1 mA in ten units, so pg settles in ns} -260 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -450 0 0 {name=MPOFF
+C {sg13g2_pr/sg13_hv_pmos.sym} -240 -700 0 0 {name=MPOFF
 l=0.45u
 w=1u
 ng=1
@@ -217,12 +141,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -280 -480 0 1 {name=l49 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -320 -450 0 0 {name=l50 sig_type=std_logic lab=en_h}
-C {lab_pin.sym} -280 -420 0 1 {name=l51 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -280 -450 0 1 {name=l52 sig_type=std_logic lab=vcc}
-T {pulls pg to vcc in power-down} -260 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 -300 0 0 {name=RQ3C
+C {sg13g2_pr/rppd.sym} -80 -560 0 0 {name=RQ3C
 w=2e-6
 l=5.131e-6
 model=rppd
@@ -231,20 +150,12 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} -300 -330 0 0 {name=l53 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -300 -270 0 0 {name=l54 sig_type=std_logic lab=q3_c}
-T {700: QM under 1.5 V, Vbc under 0.3 V} -280 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -300 -150 0 0 {name=QM
+C {sg13g2_pr/npn13G2.sym} -100 -450 0 0 {name=QM
 model=npn13G2
 spiceprefix=X
 Nx=10
 }
-C {lab_pin.sym} -280 -180 0 1 {name=l55 sig_type=std_logic lab=q3_c}
-C {lab_pin.sym} -320 -150 0 0 {name=l56 sig_type=std_logic lab=vx}
-C {lab_pin.sym} -280 -120 0 1 {name=l57 sig_type=std_logic lab=q3_e}
-C {lab_pin.sym} -280 -150 0 1 {name=l58 sig_type=std_logic lab=gnd}
-T {Nx 10 at QREF density: 1 mA} -260 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 0 0 0 {name=RQ3E
+C {sg13g2_pr/rppd.sym} -80 -340 0 0 {name=RQ3E
 w=2e-6
 l=2.045e-6
 model=rppd
@@ -253,10 +164,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} -300 -30 0 0 {name=l59 sig_type=std_logic lab=q3_e}
-C {lab_pin.sym} -300 30 0 0 {name=l60 sig_type=std_logic lab=gnd}
-T {300: same 0.3 V as RREFE} -280 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 150 0 0 {name=MPD
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -700 0 0 {name=MPD
 l=1u
 w=20u
 ng=4
@@ -264,12 +172,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -280 120 0 1 {name=l61 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -320 150 0 0 {name=l62 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -280 180 0 1 {name=l63 sig_type=std_logic lab=db}
-C {lab_pin.sym} -280 150 0 1 {name=l64 sig_type=std_logic lab=vcc}
-T {one unit: 100 uA} -260 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=RDD
+C {sg13g2_pr/rppd.sym} 80 -440 0 0 {name=RDD
 w=1e-6
 l=46.16e-6
 model=rppd
@@ -278,10 +181,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} -300 270 0 0 {name=l65 sig_type=std_logic lab=dg}
-C {lab_pin.sym} -300 330 0 0 {name=l66 sig_type=std_logic lab=vbd}
-T {12k lifts MPD drain to match MP0} -280 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 450 0 0 {name=MD
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 -300 0 0 {name=MD
 l=2u
 w=2u
 ng=1
@@ -289,12 +189,7 @@ m=10
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -280 420 0 1 {name=l67 sig_type=std_logic lab=vbd}
-C {lab_pin.sym} -320 450 0 0 {name=l68 sig_type=std_logic lab=vbd}
-C {lab_pin.sym} -280 480 0 1 {name=l69 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -280 450 0 1 {name=l70 sig_type=std_logic lab=gnd}
-T {ten detector sink units at 10 uA each} -260 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 600 0 0 {name=MVBDOFF
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 -300 0 0 {name=MVBDOFF
 l=0.45u
 w=1u
 ng=1
@@ -302,12 +197,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -280 570 0 1 {name=l71 sig_type=std_logic lab=vbd}
-C {lab_pin.sym} -320 600 0 0 {name=l72 sig_type=std_logic lab=en_hb}
-C {lab_pin.sym} -280 630 0 1 {name=l73 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -280 600 0 1 {name=l74 sig_type=std_logic lab=gnd}
-T {clamps vbd in power-down} -260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -150 225 0 0 {name=MDSW
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -560 0 0 {name=MDSW
 l=0.45u
 w=4u
 ng=1
@@ -315,12 +205,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -130 195 0 1 {name=l300 sig_type=std_logic lab=db}
-C {lab_pin.sym} -170 225 0 0 {name=l301 sig_type=std_logic lab=test_hb}
-C {lab_pin.sym} -130 255 0 1 {name=l302 sig_type=std_logic lab=dg}
-C {lab_pin.sym} -130 225 0 1 {name=l303 sig_type=std_logic lab=vcc}
-T {opens the vbd branch while test mode is off} -110 165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -150 600 0 0 {name=MVBDTOFF
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 -300 0 0 {name=MVBDTOFF
 l=0.45u
 w=1u
 ng=1
@@ -328,14 +213,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -130 570 0 1 {name=l304 sig_type=std_logic lab=vbd}
-C {lab_pin.sym} -170 600 0 0 {name=l305 sig_type=std_logic lab=test_hb}
-C {lab_pin.sym} -130 630 0 1 {name=l306 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -130 600 0 1 {name=l307 sig_type=std_logic lab=gnd}
-T {clamps vbd with test mode off} -110 540 0 0 0.2 0.2 {}
-
-T {vbn replica} -60 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MPN
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -700 0 0 {name=MPN
 l=1u
 w=20u
 ng=4
@@ -343,12 +221,7 @@ m=10
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -630 0 1 {name=l75 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -20 -600 0 0 {name=l76 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 -570 0 1 {name=l77 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 20 -600 0 1 {name=l78 sig_type=std_logic lab=vcc}
-T {copies MP0: 1 mA} 40 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -450 0 0 {name=RNC
+C {sg13g2_pr/rppd.sym} 900 -560 0 0 {name=RNC
 w=2e-6
 l=6.057e-6
 model=rppd
@@ -357,20 +230,12 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 0 -480 0 0 {name=l79 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 0 -420 0 0 {name=l80 sig_type=std_logic lab=qn_c}
-T {820: QN at the 0.9 V Vce of the sinks} 20 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=QN
+C {sg13g2_pr/npn13G2.sym} 920 -450 0 1 {name=QN
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {lab_pin.sym} 20 -330 0 1 {name=l81 sig_type=std_logic lab=qn_c}
-C {lab_pin.sym} -20 -300 0 0 {name=l82 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 -270 0 1 {name=l83 sig_type=std_logic lab=qn_e}
-C {lab_pin.sym} 20 -300 0 1 {name=l84 sig_type=std_logic lab=gnd}
-T {replica of one 1 mA sink} 40 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RNE
+C {sg13g2_pr/rppd.sym} 900 -340 0 0 {name=RNE
 w=2e-6
 l=2.045e-6
 model=rppd
@@ -379,10 +244,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 0 -180 0 0 {name=l85 sig_type=std_logic lab=qn_e}
-C {lab_pin.sym} 0 -120 0 0 {name=l86 sig_type=std_logic lab=gnd}
-T {300, as in the sinks} 20 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNBOFF
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 -450 0 0 {name=MNBOFF
 l=0.45u
 w=1u
 ng=1
@@ -390,12 +252,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l87 sig_type=std_logic lab=nb}
-C {lab_pin.sym} -20 0 0 0 {name=l88 sig_type=std_logic lab=en_hb}
-C {lab_pin.sym} 20 30 0 1 {name=l89 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 0 0 1 {name=l90 sig_type=std_logic lab=gnd}
-T {clamps the helper base in power-down} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=RHN
+C {sg13g2_pr/rppd.sym} 1100 -740 0 0 {name=RHN
 w=1e-6
 l=9.015e-6
 model=rppd
@@ -404,20 +261,12 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 300 -630 0 0 {name=l91 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 300 -570 0 0 {name=l92 sig_type=std_logic lab=hn_c}
-T {2.4k: QHN under 1.5 V, Vbc under 0.3 V} 320 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 -450 0 0 {name=QHN
+C {sg13g2_pr/npn13G2.sym} 1080 -620 0 0 {name=QHN
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {lab_pin.sym} 320 -480 0 1 {name=l93 sig_type=std_logic lab=hn_c}
-C {lab_pin.sym} 280 -450 0 0 {name=l94 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 320 -420 0 1 {name=l95 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 320 -450 0 1 {name=l96 sig_type=std_logic lab=gnd}
-T {beta helper for 44 sink bases} 340 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -300 0 0 {name=RBN
+C {sg13g2_pr/rppd.sym} 1100 -300 0 0 {name=RBN
 w=1e-6
 l=10.95e-6
 model=rppd
@@ -426,10 +275,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 300 -330 0 0 {name=l97 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 300 -270 0 0 {name=l98 sig_type=std_logic lab=gnd}
-T {2.9k: 400 uA floor for the helper} 320 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -150 0 0 {name=MVBNOFF
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -300 0 0 {name=MVBNOFF
 l=0.45u
 w=2u
 ng=1
@@ -437,14 +283,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -180 0 1 {name=l183 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 280 -150 0 0 {name=l184 sig_type=std_logic lab=en_hb}
-C {lab_pin.sym} 320 -120 0 1 {name=l185 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 320 -150 0 1 {name=l186 sig_type=std_logic lab=gnd}
-T {holds the sink bases at their emitters when off} 340 -210 0 0 0.2 0.2 {}
-
-T {vbt replica} 540 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -600 0 0 {name=MPT
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 -700 0 0 {name=MPT
 l=1u
 w=20u
 ng=4
@@ -452,12 +291,7 @@ m=10
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -630 0 1 {name=l99 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 580 -600 0 0 {name=l100 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 620 -570 0 1 {name=l101 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 620 -600 0 1 {name=l102 sig_type=std_logic lab=vcc}
-T {copies MP0: 1 mA} 640 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -450 0 0 {name=RTC
+C {sg13g2_pr/rppd.sym} 1800 -560 0 0 {name=RTC
 w=2e-6
 l=6.057e-6
 model=rppd
@@ -466,20 +300,12 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 600 -480 0 0 {name=l103 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 600 -420 0 0 {name=l104 sig_type=std_logic lab=qt_c}
-T {820: QT at the 0.9 V Vce of the tails} 620 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 -300 0 0 {name=QT
+C {sg13g2_pr/npn13G2.sym} 1820 -450 0 1 {name=QT
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {lab_pin.sym} 620 -330 0 1 {name=l105 sig_type=std_logic lab=qt_c}
-C {lab_pin.sym} 580 -300 0 0 {name=l106 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 620 -270 0 1 {name=l107 sig_type=std_logic lab=qt_e}
-C {lab_pin.sym} 620 -300 0 1 {name=l108 sig_type=std_logic lab=gnd}
-T {replica of one tail unit} 640 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=RTE
+C {sg13g2_pr/rppd.sym} 1800 -340 0 0 {name=RTE
 w=4e-6
 l=1.271e-6
 model=rppd
@@ -488,10 +314,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 600 -180 0 0 {name=l109 sig_type=std_logic lab=qt_e}
-C {lab_pin.sym} 600 -120 0 0 {name=l110 sig_type=std_logic lab=gnd}
-T {100: 0.1 V drop of the tails} 620 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MTBOFF
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -450 0 0 {name=MTBOFF
 l=0.45u
 w=1u
 ng=1
@@ -499,12 +322,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -30 0 1 {name=l111 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 580 0 0 0 {name=l112 sig_type=std_logic lab=en_hb}
-C {lab_pin.sym} 620 30 0 1 {name=l113 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 620 0 0 1 {name=l114 sig_type=std_logic lab=gnd}
-T {clamps the helper base in power-down} 640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -600 0 0 {name=RHT
+C {sg13g2_pr/rppd.sym} 2000 -740 0 0 {name=RHT
 w=1e-6
 l=10.95e-6
 model=rppd
@@ -513,20 +331,12 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 900 -630 0 0 {name=l115 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 900 -570 0 0 {name=l116 sig_type=std_logic lab=ht_c}
-T {2.9k: QHT under 1.5 V, Vbc under 0.3 V} 920 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 -450 0 0 {name=QHT
+C {sg13g2_pr/npn13G2.sym} 1980 -620 0 0 {name=QHT
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {lab_pin.sym} 920 -480 0 1 {name=l117 sig_type=std_logic lab=ht_c}
-C {lab_pin.sym} 880 -450 0 0 {name=l118 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 920 -420 0 1 {name=l119 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 920 -450 0 1 {name=l120 sig_type=std_logic lab=gnd}
-T {beta helper for the tail bases} 940 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=RBT
+C {sg13g2_pr/rppd.sym} 2000 -300 0 0 {name=RBT
 w=1e-6
 l=9.015e-6
 model=rppd
@@ -535,10 +345,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 900 -330 0 0 {name=l121 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 900 -270 0 0 {name=l122 sig_type=std_logic lab=gnd}
-T {2.4k: 400 uA floor for the helper} 920 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -150 0 0 {name=MVBTOFF
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -300 0 0 {name=MVBTOFF
 l=0.45u
 w=2u
 ng=1
@@ -546,14 +353,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -180 0 1 {name=l187 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 880 -150 0 0 {name=l188 sig_type=std_logic lab=en_hb}
-C {lab_pin.sym} 920 -120 0 1 {name=l189 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 920 -150 0 1 {name=l190 sig_type=std_logic lab=gnd}
-T {holds the tail bases at their emitters when off} 940 -210 0 0 0.2 0.2 {}
-
-T {cascode base string} 1140 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1200 -600 0 0 {name=RA
+C {sg13g2_pr/rppd.sym} 2600 -740 0 0 {name=RA
 w=4e-6
 l=1.564e-6
 model=rppd
@@ -562,10 +362,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 -630 0 0 {name=l123 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1200 -570 0 0 {name=l124 sig_type=std_logic lab=vcas1}
-T {119: 0.25 V with 2 mA and typical base load} 1220 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -450 0 0 {name=RB
+C {sg13g2_pr/rppd.sym} 2600 -560 0 0 {name=RB
 w=5e-6
 l=0.655e-6
 model=rppd
@@ -574,10 +371,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 -480 0 0 {name=l125 sig_type=std_logic lab=vcas1}
-C {lab_pin.sym} 1200 -420 0 0 {name=l126 sig_type=std_logic lab=vcas2}
-T {48: 0.1 V more} 1220 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=RC
+C {sg13g2_pr/rppd.sym} 2600 -440 0 0 {name=RC
 w=4e-6
 l=0.84e-6
 model=rppd
@@ -586,10 +380,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 -330 0 0 {name=l127 sig_type=std_logic lab=vcas2}
-C {lab_pin.sym} 1200 -270 0 0 {name=l128 sig_type=std_logic lab=vcas3}
-T {72: 0.15 V more} 1220 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -150 0 0 {name=RS1
+C {sg13g2_pr/rppd.sym} 2500 -300 0 0 {name=RS1
 w=2e-6
 l=10.531e-6
 model=rppd
@@ -598,20 +389,12 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 -180 0 0 {name=l129 sig_type=std_logic lab=vcas3}
-C {lab_pin.sym} 1200 -120 0 0 {name=l130 sig_type=std_logic lab=s1_c}
-T {1.4k: QS1 under 1.5 V} 1220 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=QS1
+C {sg13g2_pr/npn13G2.sym} 2520 -190 0 1 {name=QS1
 model=npn13G2
 spiceprefix=X
 Nx=10
 }
-C {lab_pin.sym} 1220 -30 0 1 {name=l131 sig_type=std_logic lab=s1_c}
-C {lab_pin.sym} 1180 0 0 0 {name=l132 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 1220 30 0 1 {name=l133 sig_type=std_logic lab=s1_e}
-C {lab_pin.sym} 1220 0 0 1 {name=l134 sig_type=std_logic lab=gnd}
-T {1 mA of the string} 1240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 150 0 0 {name=RS1E
+C {sg13g2_pr/rppd.sym} 2500 -80 0 0 {name=RS1E
 w=2e-6
 l=2.045e-6
 model=rppd
@@ -620,10 +403,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 120 0 0 {name=l135 sig_type=std_logic lab=s1_e}
-C {lab_pin.sym} 1200 180 0 0 {name=l136 sig_type=std_logic lab=gnd}
-T {300, as RQ3E} 1220 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -150 0 0 {name=RS2
+C {sg13g2_pr/rppd.sym} 2700 -300 0 0 {name=RS2
 w=2e-6
 l=10.531e-6
 model=rppd
@@ -632,20 +412,12 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1500 -180 0 0 {name=l137 sig_type=std_logic lab=vcas3}
-C {lab_pin.sym} 1500 -120 0 0 {name=l138 sig_type=std_logic lab=s2_c}
-T {1.4k: QS2 under 1.5 V} 1520 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=QS2
+C {sg13g2_pr/npn13G2.sym} 2680 -190 0 0 {name=QS2
 model=npn13G2
 spiceprefix=X
 Nx=10
 }
-C {lab_pin.sym} 1520 -30 0 1 {name=l139 sig_type=std_logic lab=s2_c}
-C {lab_pin.sym} 1480 0 0 0 {name=l140 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 1520 30 0 1 {name=l141 sig_type=std_logic lab=s2_e}
-C {lab_pin.sym} 1520 0 0 1 {name=l142 sig_type=std_logic lab=gnd}
-T {1 mA of the string} 1540 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 150 0 0 {name=RS2E
+C {sg13g2_pr/rppd.sym} 2700 -80 0 0 {name=RS2E
 w=2e-6
 l=2.045e-6
 model=rppd
@@ -654,12 +426,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1500 120 0 0 {name=l143 sig_type=std_logic lab=s2_e}
-C {lab_pin.sym} 1500 180 0 0 {name=l144 sig_type=std_logic lab=gnd}
-T {300, as RQ3E} 1520 130 0 0 0.2 0.2 {}
-
-T {decoupling to vcc} 1740 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1800 -600 0 0 {name=RD1
+C {sg13g2_pr/rppd.sym} 2850 -680 2 0 {name=RD1
 w=10e-6
 l=0.5e-6
 model=rppd
@@ -668,20 +435,14 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1800 -630 0 0 {name=l145 sig_type=std_logic lab=vcas1}
-C {lab_pin.sym} 1800 -570 0 0 {name=l146 sig_type=std_logic lab=d1}
-T {20: damps the line} 1820 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -450 0 0 {name=CD1
+C {sg13g2_pr/cap_cmim.sym} 2850 -760 2 0 {name=CD1
 model=cap_cmim
 w=36e-6
 l=36e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1800 -480 0 0 {name=l147 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1800 -420 0 0 {name=l148 sig_type=std_logic lab=vcc}
-T {about 2 pF, bottom plate on vcc} 1820 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 -600 0 0 {name=RD2
+C {sg13g2_pr/rppd.sym} 3050 -680 2 0 {name=RD2
 w=10e-6
 l=0.5e-6
 model=rppd
@@ -690,20 +451,14 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2000 -630 0 0 {name=l149 sig_type=std_logic lab=vcas2}
-C {lab_pin.sym} 2000 -570 0 0 {name=l150 sig_type=std_logic lab=d2}
-T {20: damps the line} 2020 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 -450 0 0 {name=CD2
+C {sg13g2_pr/cap_cmim.sym} 3050 -760 2 0 {name=CD2
 model=cap_cmim
 w=36e-6
 l=36e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2000 -480 0 0 {name=l151 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 2000 -420 0 0 {name=l152 sig_type=std_logic lab=vcc}
-T {about 2 pF} 2020 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 -600 0 0 {name=RD3
+C {sg13g2_pr/rppd.sym} 3250 -680 2 0 {name=RD3
 w=10e-6
 l=0.5e-6
 model=rppd
@@ -712,51 +467,394 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2200 -630 0 0 {name=l153 sig_type=std_logic lab=vcas3}
-C {lab_pin.sym} 2200 -570 0 0 {name=l154 sig_type=std_logic lab=d3}
-T {20: damps the line} 2220 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 -450 0 0 {name=CD3
+C {sg13g2_pr/cap_cmim.sym} 3250 -760 2 0 {name=CD3
 model=cap_cmim
 w=36e-6
 l=36e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2200 -480 0 0 {name=l155 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 2200 -420 0 0 {name=l156 sig_type=std_logic lab=vcc}
-T {about 2 pF} 2220 -470 0 0 0.2 0.2 {}
-
-T {wire loads} -60 360 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 450 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 420 0 0 {name=l157 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 0 480 0 0 {name=l158 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 150 450 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 150 420 0 0 {name=l159 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 150 480 0 0 {name=l160 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 300 450 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 300 420 0 0 {name=l161 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 300 480 0 0 {name=l162 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 450 450 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 450 420 0 0 {name=l163 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 450 480 0 0 {name=l164 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 600 450 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 420 0 0 {name=l165 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 600 480 0 0 {name=l166 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 750 450 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 750 420 0 0 {name=l167 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 750 480 0 0 {name=l168 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 900 450 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 420 0 0 {name=l169 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 900 480 0 0 {name=l170 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1050 450 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1050 420 0 0 {name=l171 sig_type=std_logic lab=vbd}
-C {lab_pin.sym} 1050 480 0 0 {name=l172 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1200 450 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 420 0 0 {name=l173 sig_type=std_logic lab=vcas1}
-C {lab_pin.sym} 1200 480 0 0 {name=l174 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1350 450 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1350 420 0 0 {name=l175 sig_type=std_logic lab=vcas2}
-C {lab_pin.sym} 1350 480 0 0 {name=l176 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1500 450 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 420 0 0 {name=l177 sig_type=std_logic lab=vcas3}
-C {lab_pin.sym} 1500 480 0 0 {name=l178 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -960 -230 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -250 -20 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -20 -610 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 660 -450 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1560 -450 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1320 -420 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2220 -420 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 420 -330 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2780 -590 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2980 -470 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3180 -350 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
+N -1760 -820 -1580 -820 {}
+N -1580 -820 -1280 -820 {}
+N -1280 -820 -1000 -820 {}
+N -1000 -820 -480 -820 {}
+N -480 -820 -220 -820 {}
+N -220 -820 -80 -820 {}
+N -80 -820 80 -820 {}
+N 80 -820 900 -820 {}
+N 900 -820 1100 -820 {}
+N 1100 -820 1800 -820 {}
+N 1800 -820 2000 -820 {}
+N 2000 -820 2600 -820 {}
+N 2600 -820 2850 -820 {}
+N 2850 -820 3050 -820 {}
+N 3050 -820 3250 -820 {}
+N -1760 100 -1580 100 {}
+N -1580 100 -1280 100 {}
+N -1280 100 -1140 100 {}
+N -1140 100 -800 100 {}
+N -800 100 -600 100 {}
+N -600 100 -480 100 {}
+N -480 100 -340 100 {}
+N -340 100 -80 100 {}
+N -80 100 80 100 {}
+N 80 100 200 100 {}
+N 200 100 340 100 {}
+N 340 100 780 100 {}
+N 780 100 900 100 {}
+N 900 100 1100 100 {}
+N 1100 100 1220 100 {}
+N 1220 100 1680 100 {}
+N 1680 100 1800 100 {}
+N 1800 100 2000 100 {}
+N 2000 100 2120 100 {}
+N 2120 100 2500 100 {}
+N 2500 100 2700 100 {}
+N -1580 -590 -1580 -820 {}
+N -1280 -590 -1280 -820 {}
+N -1000 -480 -1000 -820 {}
+N -480 -430 -480 -820 {}
+N -220 -730 -220 -820 {}
+N -80 -730 -80 -820 {}
+N 80 -730 80 -820 {}
+N 900 -730 900 -820 {}
+N 1100 -770 1100 -820 {}
+N 1800 -730 1800 -820 {}
+N 2000 -770 2000 -820 {}
+N 2600 -770 2600 -820 {}
+N 2850 -790 2850 -820 {}
+N 3050 -790 3050 -820 {}
+N 3250 -790 3250 -820 {}
+N -1580 -370 -1580 100 {}
+N -1280 -310 -1280 100 {}
+N -1140 -310 -1140 100 {}
+N -800 -170 -800 100 {}
+N -600 30 -600 100 {}
+N -480 30 -480 100 {}
+N -340 30 -340 100 {}
+N -80 -310 -80 100 {}
+N 80 -270 80 100 {}
+N 200 -270 200 100 {}
+N 340 -270 340 100 {}
+N 780 -420 780 100 {}
+N 900 -310 900 100 {}
+N 1100 -270 1100 100 {}
+N 1220 -270 1220 100 {}
+N 1680 -420 1680 100 {}
+N 1800 -310 1800 100 {}
+N 2000 -270 2000 100 {}
+N 2120 -270 2120 100 {}
+N 2500 -50 2500 100 {}
+N 2700 -50 2700 100 {}
+N -1580 -530 -1580 -480 {}
+N -1580 -480 -1580 -430 {}
+N -1580 -480 -1500 -480 {}
+N -1620 -560 -1640 -560 {}
+N -1640 -560 -1640 -480 {}
+N -1640 -480 -1640 -400 {}
+N -1640 -400 -1620 -400 {}
+N -1720 -480 -1640 -480 {}
+N -1280 -530 -1280 -450 {}
+N -1280 -450 -1280 -370 {}
+N -1280 -450 -1220 -450 {}
+N -1220 -450 -1140 -450 {}
+N -1140 -450 -1140 -370 {}
+N -1140 -450 -1040 -450 {}
+N -1000 -420 -1000 -300 {}
+N -1080 -240 -1000 -240 {}
+N -1000 -240 -1000 -300 {}
+N -1000 -300 -960 -300 {}
+N -960 -300 -800 -300 {}
+N -800 -300 -600 -300 {}
+N -600 -300 -520 -300 {}
+N -520 -300 -520 -230 {}
+N -960 -300 -960 -260 {}
+N -800 -300 -800 -230 {}
+N -600 -300 -600 -260 {}
+N -600 -200 -600 -175 {}
+N -600 -175 -600 -150 {}
+N -600 -90 -600 -60 {}
+N -600 -60 -600 -30 {}
+N -480 -370 -480 -315 {}
+N -480 -315 -480 -260 {}
+N -480 -200 -480 -120 {}
+N -480 -120 -560 -120 {}
+N -480 -120 -480 -80 {}
+N -480 -80 -480 -30 {}
+N -480 -80 -420 -80 {}
+N -420 -80 -340 -80 {}
+N -340 -80 -250 -80 {}
+N -250 -80 -160 -80 {}
+N -160 -80 -160 -450 {}
+N -160 -450 -120 -450 {}
+N -340 -80 -340 -30 {}
+N -250 -80 -250 -50 {}
+N -220 -670 -220 -640 {}
+N -220 -640 -170 -640 {}
+N -170 -640 -120 -640 {}
+N -120 -640 -80 -640 {}
+N -80 -640 -20 -640 {}
+N -20 -640 40 -640 {}
+N 40 -640 40 -700 {}
+N -120 -700 -120 -640 {}
+N -80 -670 -80 -640 {}
+N -80 -640 -80 -590 {}
+N -80 -530 -80 -505 {}
+N -80 -505 -80 -480 {}
+N -80 -420 -80 -395 {}
+N -80 -395 -80 -370 {}
+N 80 -670 80 -620 {}
+N 80 -620 80 -590 {}
+N 80 -530 80 -500 {}
+N 80 -500 80 -470 {}
+N 80 -410 80 -360 {}
+N 80 -360 80 -330 {}
+N 40 -300 40 -360 {}
+N 40 -360 80 -360 {}
+N 80 -360 200 -360 {}
+N 200 -360 340 -360 {}
+N 340 -360 420 -360 {}
+N 420 -360 500 -360 {}
+N 200 -360 200 -330 {}
+N 340 -360 340 -330 {}
+N 900 -670 900 -620 {}
+N 900 -620 900 -590 {}
+N 900 -530 900 -505 {}
+N 900 -505 900 -480 {}
+N 900 -420 900 -395 {}
+N 900 -395 900 -370 {}
+N 660 -620 780 -620 {}
+N 780 -620 840 -620 {}
+N 840 -620 900 -620 {}
+N 900 -620 1060 -620 {}
+N 660 -620 660 -480 {}
+N 780 -620 780 -480 {}
+N 1100 -710 1100 -680 {}
+N 1100 -680 1100 -650 {}
+N 1100 -590 1100 -450 {}
+N 1100 -450 1100 -330 {}
+N 940 -450 1100 -450 {}
+N 1100 -450 1220 -450 {}
+N 1220 -450 1320 -450 {}
+N 1320 -450 1400 -450 {}
+N 1220 -450 1220 -330 {}
+N 1800 -670 1800 -620 {}
+N 1800 -620 1800 -590 {}
+N 1800 -530 1800 -505 {}
+N 1800 -505 1800 -480 {}
+N 1800 -420 1800 -395 {}
+N 1800 -395 1800 -370 {}
+N 1560 -620 1680 -620 {}
+N 1680 -620 1740 -620 {}
+N 1740 -620 1800 -620 {}
+N 1800 -620 1960 -620 {}
+N 1560 -620 1560 -480 {}
+N 1680 -620 1680 -480 {}
+N 2000 -710 2000 -680 {}
+N 2000 -680 2000 -650 {}
+N 2000 -590 2000 -450 {}
+N 2000 -450 2000 -330 {}
+N 1840 -450 2000 -450 {}
+N 2000 -450 2120 -450 {}
+N 2120 -450 2220 -450 {}
+N 2220 -450 2300 -450 {}
+N 2120 -450 2120 -330 {}
+N 2600 -710 2600 -620 {}
+N 2600 -620 2600 -590 {}
+N 2600 -530 2600 -500 {}
+N 2600 -500 2600 -470 {}
+N 2600 -410 2600 -380 {}
+N 2500 -330 2500 -380 {}
+N 2500 -380 2600 -380 {}
+N 2600 -380 2700 -380 {}
+N 2700 -380 3180 -380 {}
+N 3180 -380 3250 -380 {}
+N 2700 -380 2700 -330 {}
+N 2500 -270 2500 -245 {}
+N 2500 -245 2500 -220 {}
+N 2500 -160 2500 -135 {}
+N 2500 -135 2500 -110 {}
+N 2700 -270 2700 -245 {}
+N 2700 -245 2700 -220 {}
+N 2700 -160 2700 -135 {}
+N 2700 -135 2700 -110 {}
+N 2540 -190 2600 -190 {}
+N 2600 -190 2660 -190 {}
+N 2600 -190 2600 -130 {}
+N 2600 -620 2780 -620 {}
+N 2780 -620 2850 -620 {}
+N 2850 -620 2920 -620 {}
+N 2600 -500 2980 -500 {}
+N 2980 -500 3050 -500 {}
+N 3050 -500 3120 -500 {}
+N 3250 -380 3320 -380 {}
+N 2850 -730 2850 -720 {}
+N 2850 -720 2850 -710 {}
+N 2850 -650 2850 -620 {}
+N 3050 -730 3050 -720 {}
+N 3050 -720 3050 -710 {}
+N 3050 -650 3050 -500 {}
+N 3250 -730 3250 -720 {}
+N 3250 -720 3250 -710 {}
+N 3250 -650 3250 -380 {}
+C {lab_pin.sym} -1500 -480 0 1 {name=l1 sig_type=std_logic lab=en_hb}
+C {lab_wire.sym} -1220 -450 0 0 {name=w2 sig_type=std_logic lab=g_su}
+C {lab_wire.sym} -480 -315 0 0 {name=w3 sig_type=std_logic lab=hr_c}
+C {lab_wire.sym} -600 -175 0 0 {name=w4 sig_type=std_logic lab=ref_c}
+C {lab_wire.sym} -600 -60 0 0 {name=w5 sig_type=std_logic lab=ref_e}
+C {lab_wire.sym} -420 -80 0 0 {name=w6 sig_type=std_logic lab=vx}
+C {lab_wire.sym} -170 -640 0 0 {name=w7 sig_type=std_logic lab=pg}
+C {lab_wire.sym} -80 -505 0 0 {name=w8 sig_type=std_logic lab=q3_c}
+C {lab_wire.sym} -80 -395 0 0 {name=w9 sig_type=std_logic lab=q3_e}
+C {lab_wire.sym} 80 -620 0 0 {name=w10 sig_type=std_logic lab=db}
+C {lab_wire.sym} 80 -500 0 0 {name=w11 sig_type=std_logic lab=dg}
+C {lab_wire.sym} 840 -620 0 0 {name=w12 sig_type=std_logic lab=nb}
+C {lab_wire.sym} 900 -505 0 0 {name=w13 sig_type=std_logic lab=qn_c}
+C {lab_wire.sym} 900 -395 0 0 {name=w14 sig_type=std_logic lab=qn_e}
+C {lab_wire.sym} 1100 -680 0 0 {name=w15 sig_type=std_logic lab=hn_c}
+C {lab_wire.sym} 1740 -620 0 0 {name=w16 sig_type=std_logic lab=tb}
+C {lab_wire.sym} 1800 -505 0 0 {name=w17 sig_type=std_logic lab=qt_c}
+C {lab_wire.sym} 1800 -395 0 0 {name=w18 sig_type=std_logic lab=qt_e}
+C {lab_wire.sym} 2000 -680 0 0 {name=w19 sig_type=std_logic lab=ht_c}
+C {lab_wire.sym} 2500 -245 0 0 {name=w20 sig_type=std_logic lab=s1_c}
+C {lab_wire.sym} 2500 -135 0 0 {name=w21 sig_type=std_logic lab=s1_e}
+C {lab_wire.sym} 2700 -245 0 0 {name=w22 sig_type=std_logic lab=s2_c}
+C {lab_wire.sym} 2700 -135 0 0 {name=w23 sig_type=std_logic lab=s2_e}
+C {lab_wire.sym} 2850 -720 0 0 {name=w24 sig_type=std_logic lab=d1}
+C {lab_wire.sym} 3050 -720 0 0 {name=w25 sig_type=std_logic lab=d2}
+C {lab_wire.sym} 3250 -720 0 0 {name=w26 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 2600 -130 0 0 {name=l27 sig_type=std_logic lab=vx}
+C {lab_pin.sym} -1320 -560 0 0 {name=l28 sig_type=std_logic lab=en_hb}
+C {lab_pin.sym} -1320 -340 0 0 {name=l29 sig_type=std_logic lab=vx}
+C {lab_pin.sym} -1180 -340 0 0 {name=l30 sig_type=std_logic lab=en_hb}
+C {lab_pin.sym} -840 -200 0 0 {name=l31 sig_type=std_logic lab=en_hb}
+C {lab_pin.sym} -380 0 0 0 {name=l32 sig_type=std_logic lab=en_hb}
+C {lab_pin.sym} -260 -700 0 0 {name=l33 sig_type=std_logic lab=en_h}
+C {lab_pin.sym} 40 -560 0 0 {name=l34 sig_type=std_logic lab=test_hb}
+C {lab_pin.sym} 160 -300 0 0 {name=l35 sig_type=std_logic lab=en_hb}
+C {lab_pin.sym} 300 -300 0 0 {name=l36 sig_type=std_logic lab=test_hb}
+C {lab_pin.sym} 860 -700 0 0 {name=l37 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 740 -450 0 0 {name=l38 sig_type=std_logic lab=en_hb}
+C {lab_pin.sym} 1180 -300 0 0 {name=l39 sig_type=std_logic lab=en_hb}
+C {lab_pin.sym} 1760 -700 0 0 {name=l40 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1640 -450 0 0 {name=l41 sig_type=std_logic lab=en_hb}
+C {lab_pin.sym} 2080 -300 0 0 {name=l42 sig_type=std_logic lab=en_hb}
+C {lab_pin.sym} -1580 -560 0 1 {name=l43 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -1580 -400 0 1 {name=l44 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -1280 -560 0 1 {name=l45 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -1280 -340 0 1 {name=l46 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -1140 -340 0 1 {name=l47 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -1000 -450 0 1 {name=l48 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -480 -230 0 1 {name=l49 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -600 -120 0 0 {name=l50 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -800 -200 0 1 {name=l51 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -340 0 0 1 {name=l52 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -80 -700 0 1 {name=l53 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -220 -700 0 1 {name=l54 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -80 -450 0 1 {name=l55 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 80 -700 0 1 {name=l56 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 80 -300 0 1 {name=l57 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 200 -300 0 1 {name=l58 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 80 -560 0 1 {name=l59 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 340 -300 0 1 {name=l60 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 900 -700 0 1 {name=l61 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 900 -450 0 0 {name=l62 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 780 -450 0 1 {name=l63 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1100 -620 0 1 {name=l64 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1220 -300 0 1 {name=l65 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1800 -700 0 1 {name=l66 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1800 -450 0 0 {name=l67 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1680 -450 0 1 {name=l68 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2000 -620 0 1 {name=l69 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2120 -300 0 1 {name=l70 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2500 -190 0 0 {name=l71 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2700 -190 0 1 {name=l72 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -960 -200 0 1 {name=l73 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -250 10 0 1 {name=l74 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -20 -580 0 1 {name=l75 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 660 -420 0 1 {name=l76 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1560 -420 0 1 {name=l77 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1320 -390 0 1 {name=l78 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2220 -390 0 1 {name=l79 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 420 -300 0 1 {name=l80 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2780 -560 0 1 {name=l81 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2980 -440 0 1 {name=l82 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3180 -320 0 1 {name=l83 sig_type=std_logic lab=gnd}
+T {bias.sch   npn13G2 bias lines from iref with en gating} -1760 -1000 0 0 0.4 0.4 {}
+T {enable inverter} -1660 -900 0 0 0.3 0.3 {}
+T {MINP: drives only clamp gates} -1550 -595 0 0 0.2 0.2 {}
+T {MINN: half of MINP for a mid trip point} -1550 -435 0 0 0.2 0.2 {}
+T {start-up leg} -1340 -900 0 0 0.3 0.3 {}
+T {MSUP: long and weak: a few uA that MSUD must overpower} -1250 -595 0 0 0.2 0.2 {}
+T {MSUD: turns the leg off once vx passes its threshold} -1250 -375 0 0 0.2 0.2 {}
+T {MSUOFF: holds the leg off in power-down} -1110 -375 0 0 0.2 0.2 {}
+T {MSU: kicks the iref pin up, off with gate low} -970 -485 0 0 0.2 0.2 {}
+T {reference and its helper} -1000 -900 0 0 0.3 0.3 {}
+T {RHREF: 21.5k: QHREF under 1.5 V at 3.465 V} -460 -425 0 0 0.2 0.2 {}
+T {QHREF: beta helper, about 50 uA} -450 -265 0 0 0.2 0.2 {}
+T {RREFC: 6k: drops 0.6 V so QREF stays under 1.5 V} -580 -255 0 0 0.2 0.2 {}
+T {QREF: unit device at 100 uA} -530 -155 0 0 0.2 0.2 {}
+T {RREFE: 3k: 0.3 V, ten times the 300 ohm sinks} -580 -25 0 0 0.2 0.2 {}
+T {RBX: 22k bleed sets the helper current} -460 -25 0 0 0.2 0.2 {}
+T {MREFOFF: steers iref to gnd and clamps the helper base} -770 -235 0 0 0.2 0.2 {}
+T {MVXOFF: holds vx low: with 22k alone, avalanche base current of QS1 and QS2 latches them on} -310 -35 0 0 0.2 0.2 {}
+T {pmos mirror and vbd} -260 -900 0 0 0.3 0.3 {}
+T {MP0: 1 mA in ten units, so pg settles in ns} -50 -735 0 0 0.2 0.2 {}
+T {MPOFF: pulls pg to vcc in power-down} -190 -735 0 0 0.2 0.2 {}
+T {RQ3C: 700: QM under 1.5 V, Vbc under 0.3 V} -60 -585 0 0 0.2 0.2 {}
+T {QM: Nx 10 at QREF density: 1 mA} -50 -485 0 0 0.2 0.2 {}
+T {RQ3E: 300: same 0.3 V as RREFE} -60 -365 0 0 0.2 0.2 {}
+T {MPD: one unit: 100 uA} 110 -735 0 0 0.2 0.2 {}
+T {RDD: 12k lifts MPD drain to match MP0} 100 -465 0 0 0.2 0.2 {}
+T {MD: ten detector sink units at 10 uA each} 110 -335 0 0 0.2 0.2 {}
+T {MVBDOFF: clamps vbd in power-down} 230 -335 0 0 0.2 0.2 {}
+T {MDSW: opens the vbd branch while test mode is off} 110 -595 0 0 0.2 0.2 {}
+T {MVBDTOFF: clamps vbd with test mode off} 370 -335 0 0 0.2 0.2 {}
+T {vbn replica} 640 -900 0 0 0.3 0.3 {}
+T {MPN: copies MP0: 1 mA} 930 -735 0 0 0.2 0.2 {}
+T {RNC: 820: QN at the 0.9 V Vce of the sinks} 920 -585 0 0 0.2 0.2 {}
+T {QN: replica of one 1 mA sink} 970 -485 0 0 0.2 0.2 {}
+T {RNE: 300, as in the sinks} 920 -365 0 0 0.2 0.2 {}
+T {MNBOFF: clamps the helper base in power-down} 810 -485 0 0 0.2 0.2 {}
+T {RHN: 2.4k: QHN under 1.5 V, Vbc under 0.3 V} 1120 -765 0 0 0.2 0.2 {}
+T {QHN: beta helper for 44 sink bases} 1130 -655 0 0 0.2 0.2 {}
+T {RBN: 2.9k: 400 uA floor for the helper} 1120 -325 0 0 0.2 0.2 {}
+T {MVBNOFF: holds the sink bases at their emitters when off} 1250 -335 0 0 0.2 0.2 {}
+T {vbt replica} 1540 -900 0 0 0.3 0.3 {}
+T {MPT: copies MP0: 1 mA} 1830 -735 0 0 0.2 0.2 {}
+T {RTC: 820: QT at the 0.9 V Vce of the tails} 1820 -585 0 0 0.2 0.2 {}
+T {QT: replica of one tail unit} 1870 -485 0 0 0.2 0.2 {}
+T {RTE: 100: 0.1 V drop of the tails} 1820 -365 0 0 0.2 0.2 {}
+T {MTBOFF: clamps the helper base in power-down} 1710 -485 0 0 0.2 0.2 {}
+T {RHT: 2.9k: QHT under 1.5 V, Vbc under 0.3 V} 2020 -765 0 0 0.2 0.2 {}
+T {QHT: beta helper for the tail bases} 2030 -655 0 0 0.2 0.2 {}
+T {RBT: 2.4k: 400 uA floor for the helper} 2020 -325 0 0 0.2 0.2 {}
+T {MVBTOFF: holds the tail bases at their emitters when off} 2150 -335 0 0 0.2 0.2 {}
+T {cascode base string} 2400 -900 0 0 0.3 0.3 {}
+T {RA: 119: 0.25 V with 2 mA and typical base load} 2620 -765 0 0 0.2 0.2 {}
+T {RB: 48: 0.1 V more} 2620 -585 0 0 0.2 0.2 {}
+T {RC: 72: 0.15 V more} 2620 -465 0 0 0.2 0.2 {}
+T {RS1: 1.4k: QS1 under 1.5 V} 2520 -325 0 0 0.2 0.2 {}
+T {QS1: 1 mA of the string} 2570 -225 0 0 0.2 0.2 {}
+T {RS1E: 300, as RQ3E} 2520 -105 0 0 0.2 0.2 {}
+T {RS2: 1.4k: QS2 under 1.5 V} 2720 -325 0 0 0.2 0.2 {}
+T {QS2: 1 mA of the string} 2730 -225 0 0 0.2 0.2 {}
+T {RS2E: 300, as RQ3E} 2720 -105 0 0 0.2 0.2 {}
+T {decoupling to vcc} 2800 -900 0 0 0.3 0.3 {}
+T {RD1: 20: damps the line} 2870 -705 0 0 0.2 0.2 {}
+T {CD1: about 2 pF, bottom plate on vcc} 2870 -785 0 0 0.2 0.2 {}
+T {RD2: 20: damps the line} 3070 -705 0 0 0.2 0.2 {}
+T {CD2: about 2 pF} 3070 -785 0 0 0.2 0.2 {}
+T {RD3: 20: damps the line} 3270 -705 0 0 0.2 0.2 {}
+T {CD3: about 2 pF} 3270 -785 0 0 0.2 0.2 {}
