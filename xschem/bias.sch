@@ -12,9 +12,9 @@ C {ipin.sym} -1720 -130 0 0 {name=p11 lab=test_hb}
 C {opin.sym} 3410 -380 0 0 {name=p5 lab=vbn}
 C {opin.sym} 4910 -380 0 0 {name=p6 lab=vbt}
 C {opin.sym} 1910 -220 0 0 {name=p7 lab=vbd}
-C {opin.sym} 6870 -620 0 0 {name=p8 lab=vcas1}
-C {opin.sym} 6450 -430 0 0 {name=p9 lab=vcas2}
-C {opin.sym} 6090 -310 0 0 {name=p10 lab=vcas3}
+C {opin.sym} 7010 -620 0 0 {name=p8 lab=vcas1}
+C {opin.sym} 6590 -430 0 0 {name=p9 lab=vcas2}
+C {opin.sym} 6170 -310 0 0 {name=p10 lab=vcas3}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1600 -560 0 0 {name=MINP
 l=0.45u
 w=1u
@@ -426,7 +426,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rppd.sym} 6630 -590 0 0 {name=RD1
+C {sg13g2_pr/rppd.sym} 6770 -590 0 0 {name=RD1
 w=10e-6
 l=0.5e-6
 model=rppd
@@ -435,14 +435,14 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 6630 -370 0 0 {name=CD1
+C {sg13g2_pr/cap_cmim.sym} 6770 -370 0 0 {name=CD1
 model=cap_cmim
 w=36e-6
 l=36e-6
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 6210 -400 0 0 {name=RD2
+C {sg13g2_pr/rppd.sym} 6350 -400 0 0 {name=RD2
 w=10e-6
 l=0.5e-6
 model=rppd
@@ -451,14 +451,14 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 6210 -250 0 0 {name=CD2
+C {sg13g2_pr/cap_cmim.sym} 6350 -250 0 0 {name=CD2
 model=cap_cmim
 w=36e-6
 l=36e-6
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 5850 -280 0 0 {name=RD3
+C {sg13g2_pr/rppd.sym} 6040 -280 0 0 {name=RD3
 w=10e-6
 l=0.5e-6
 model=rppd
@@ -467,7 +467,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 5850 -130 0 0 {name=CD3
+C {sg13g2_pr/cap_cmim.sym} 6040 -130 0 0 {name=CD3
 model=cap_cmim
 w=36e-6
 l=36e-6
@@ -482,9 +482,9 @@ C {sg13g2_pr/cap_cpara.sym} 3630 -380 0 0 {name=CW5 model=cparasitic C=10f spice
 C {sg13g2_pr/cap_cpara.sym} 3330 -350 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 4830 -350 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1830 -190 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 6790 -590 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 6370 -400 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 5780 -280 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 6930 -590 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 6510 -400 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 5790 -280 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
 N -1760 -820 -1580 -820 {}
 N -1580 -820 -1560 -820 {}
 N -1560 -820 -1220 -820 {}
@@ -690,9 +690,9 @@ N 5330 -340 5330 -310 {}
 N 5170 -260 5170 -310 {}
 N 5170 -310 5330 -310 {}
 N 5330 -310 5490 -310 {}
-N 5490 -310 5780 -310 {}
-N 5780 -310 5850 -310 {}
-N 5850 -310 6090 -310 {}
+N 5490 -310 5790 -310 {}
+N 5790 -310 6040 -310 {}
+N 6040 -310 6170 -310 {}
 N 5490 -310 5490 -260 {}
 N 5170 -200 5170 -175 {}
 N 5170 -175 5170 -150 {}
@@ -705,21 +705,21 @@ N 5490 -65 5490 -40 {}
 N 5210 -120 5330 -120 {}
 N 5330 -120 5450 -120 {}
 N 5330 -120 5330 -60 {}
-N 5330 -620 6630 -620 {}
-N 6630 -620 6790 -620 {}
-N 6790 -620 6870 -620 {}
-N 5330 -430 6210 -430 {}
-N 6210 -430 6370 -430 {}
-N 6370 -430 6450 -430 {}
-N 6630 -560 6630 -515 {}
-N 6630 -515 6630 -400 {}
-N 6630 -340 6630 -310 {}
-N 6210 -370 6210 -325 {}
-N 6210 -325 6210 -280 {}
-N 6210 -220 6210 -190 {}
-N 5850 -250 5850 -205 {}
-N 5850 -205 5850 -160 {}
-N 5850 -100 5850 -70 {}
+N 5330 -620 6770 -620 {}
+N 6770 -620 6930 -620 {}
+N 6930 -620 7010 -620 {}
+N 5330 -430 6350 -430 {}
+N 6350 -430 6510 -430 {}
+N 6510 -430 6590 -430 {}
+N 6770 -560 6770 -515 {}
+N 6770 -515 6770 -400 {}
+N 6770 -340 6770 -310 {}
+N 6350 -370 6350 -325 {}
+N 6350 -325 6350 -280 {}
+N 6350 -220 6350 -190 {}
+N 6040 -250 6040 -205 {}
+N 6040 -205 6040 -160 {}
+N 6040 -100 6040 -70 {}
 N -1580 -560 -1560 -560 {}
 N -1560 -560 -1560 -820 {}
 N -1580 -330 -1560 -330 {}
@@ -731,8 +731,6 @@ N -1200 -270 -1200 170 {}
 N -920 -270 -900 -270 {}
 N -900 -270 -900 170 {}
 N -720 -380 -660 -380 {}
-N 180 -160 230 -160 {}
-N -200 -50 -290 -50 {}
 N -460 -130 -440 -130 {}
 N -440 -130 -440 170 {}
 N 480 70 500 70 {}
@@ -741,7 +739,6 @@ N 800 -700 820 -700 {}
 N 820 -700 820 -820 {}
 N 600 -700 620 -700 {}
 N 620 -700 620 -820 {}
-N 800 -380 850 -380 {}
 N 1170 -700 1190 -700 {}
 N 1190 -700 1190 -820 {}
 N 1170 -150 1190 -150 {}
@@ -753,20 +750,23 @@ N 1690 -150 1710 -150 {}
 N 1710 -150 1710 170 {}
 N 2610 -700 2630 -700 {}
 N 2630 -700 2630 -820 {}
-N 2610 -380 2340 -380 {}
 N 2310 -380 2330 -380 {}
 N 2330 -380 2330 170 {}
-N 2870 -620 2920 -620 {}
 N 3170 -130 3190 -130 {}
 N 3190 -130 3190 170 {}
 N 4110 -700 4130 -700 {}
 N 4130 -700 4130 -820 {}
-N 4110 -380 3840 -380 {}
 N 3810 -380 3830 -380 {}
 N 3830 -380 3830 170 {}
-N 4370 -620 4420 -620 {}
 N 4670 -130 4690 -130 {}
 N 4690 -130 4690 170 {}
+N 180 -160 230 -160 {}
+N -200 -50 -290 -50 {}
+N 800 -380 850 -380 {}
+N 2610 -380 2330 -380 {}
+N 2870 -620 2920 -620 {}
+N 4110 -380 3830 -380 {}
+N 4370 -620 4420 -620 {}
 N 5170 -120 5080 -120 {}
 N 5490 -120 5540 -120 {}
 N -680 -130 -680 -100 {}
@@ -777,13 +777,13 @@ N 3630 -350 3630 -320 {}
 N 3330 -320 3330 -290 {}
 N 4830 -320 4830 -290 {}
 N 1830 -160 1830 -130 {}
-N 6790 -560 6790 -530 {}
-N 6370 -370 6370 -340 {}
-N 5780 -250 5780 -220 {}
+N 6930 -560 6930 -530 {}
+N 6510 -370 6510 -340 {}
+N 5790 -250 5790 -220 {}
 C {lab_pin.sym} -1500 -410 0 1 {name=l1 sig_type=std_logic lab=en_hb}
-C {lab_pin.sym} 6630 -310 0 0 {name=l2 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 6210 -190 0 0 {name=l3 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 5850 -70 0 0 {name=l4 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 6770 -310 0 0 {name=l2 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 6350 -190 0 0 {name=l3 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 6040 -70 0 0 {name=l4 sig_type=std_logic lab=vcc}
 C {lab_wire.sym} -1160 -380 0 0 {name=w5 sig_type=std_logic lab=g_su}
 C {lab_wire.sym} 180 -245 0 0 {name=w6 sig_type=std_logic lab=hr_c}
 C {lab_wire.sym} -200 -105 0 0 {name=w7 sig_type=std_logic lab=ref_c}
@@ -806,9 +806,9 @@ C {lab_wire.sym} 5170 -175 0 0 {name=w23 sig_type=std_logic lab=s1_c}
 C {lab_wire.sym} 5170 -65 0 0 {name=w24 sig_type=std_logic lab=s1_e}
 C {lab_wire.sym} 5490 -175 0 0 {name=w25 sig_type=std_logic lab=s2_c}
 C {lab_wire.sym} 5490 -65 0 0 {name=w26 sig_type=std_logic lab=s2_e}
-C {lab_wire.sym} 6630 -515 0 0 {name=w27 sig_type=std_logic lab=d1}
-C {lab_wire.sym} 6210 -325 0 0 {name=w28 sig_type=std_logic lab=d2}
-C {lab_wire.sym} 5850 -205 0 0 {name=w29 sig_type=std_logic lab=d3}
+C {lab_wire.sym} 6770 -515 0 0 {name=w27 sig_type=std_logic lab=d1}
+C {lab_wire.sym} 6350 -325 0 0 {name=w28 sig_type=std_logic lab=d2}
+C {lab_wire.sym} 6040 -205 0 0 {name=w29 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 5330 -60 0 0 {name=l30 sig_type=std_logic lab=vx}
 C {lab_pin.sym} -1260 -560 0 0 {name=l31 sig_type=std_logic lab=en_hb}
 C {lab_pin.sym} -1260 -270 0 0 {name=l32 sig_type=std_logic lab=vx}
@@ -826,27 +826,25 @@ C {lab_pin.sym} 4070 -700 0 0 {name=l43 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 3770 -380 0 0 {name=l44 sig_type=std_logic lab=en_hb}
 C {lab_pin.sym} 4630 -130 0 0 {name=l45 sig_type=std_logic lab=en_hb}
 C {lab_pin.sym} -660 -380 0 1 {name=l46 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 230 -160 0 1 {name=l47 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -290 -50 0 0 {name=l48 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 850 -380 0 1 {name=l49 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1310 -560 0 1 {name=l50 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 2340 -380 0 0 {name=l51 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2920 -620 0 1 {name=l52 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 3840 -380 0 0 {name=l53 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 4420 -620 0 1 {name=l54 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 5080 -120 0 0 {name=l55 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 5540 -120 0 1 {name=l56 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -680 -100 0 1 {name=l57 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 590 80 0 1 {name=l58 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 520 -550 0 1 {name=l59 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2130 -320 0 1 {name=l60 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 3630 -320 0 1 {name=l61 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 3330 -290 0 1 {name=l62 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 4830 -290 0 1 {name=l63 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1830 -130 0 1 {name=l64 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 6790 -530 0 1 {name=l65 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 6370 -340 0 1 {name=l66 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 5780 -220 0 1 {name=l67 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1310 -560 0 1 {name=l47 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 230 -160 0 1 {name=l48 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -290 -50 0 0 {name=l49 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 850 -380 0 1 {name=l50 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2920 -620 0 1 {name=l51 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4420 -620 0 1 {name=l52 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 5080 -120 0 0 {name=l53 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 5540 -120 0 1 {name=l54 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -680 -100 0 1 {name=l55 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 590 80 0 1 {name=l56 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 520 -550 0 1 {name=l57 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2130 -320 0 1 {name=l58 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3630 -320 0 1 {name=l59 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3330 -290 0 1 {name=l60 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4830 -290 0 1 {name=l61 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1830 -130 0 1 {name=l62 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 6930 -530 0 1 {name=l63 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 6510 -340 0 1 {name=l64 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 5790 -220 0 1 {name=l65 sig_type=std_logic lab=gnd}
 T {bias.sch   npn13G2 bias lines from iref with en gating} -1760 -1000 0 0 0.4 0.4 {}
 T {enable inverter} -1660 -900 0 0 0.3 0.3 {}
 T {MINP: drives only clamp gates} -1550 -640 0 0 0.2 0.2 {}
@@ -880,7 +878,8 @@ and QS2 latches them on} 510 115 0 0 0.2 0.2 {}
 T {pmos mirror and vbd} 560 -900 0 0 0.3 0.3 {}
 T {MP0: 1 mA in ten units, so pg
 settles in ns} 830 -780 0 0 0.2 0.2 {}
-T {MPOFF: pulls pg to vcc in power-down} 630 -780 0 0 0.2 0.2 {}
+T {MPOFF: pulls pg to vcc
+in power-down} 630 -780 0 0 0.2 0.2 {}
 T {RQ3C: 700: QM under 1.5 V, Vbc under
 0.3 V} 815 -512 0 0 0.2 0.2 {}
 T {QM: Nx 10 at QREF density: 1 mA} 810 -348 0 0 0.2 0.2 {}
@@ -927,19 +926,19 @@ T {MVBTOFF: holds the tail bases at
 their emitters when off} 4700 -85 0 0 0.2 0.2 {}
 T {cascode base string} 5120 -900 0 0 0.3 0.3 {}
 T {RA: 119: 0.25 V with 2 mA and
-typical base load} 5345 -692 0 0 0.2 0.2 {}
-T {RB: 48: 0.1 V more} 5345 -512 0 0 0.2 0.2 {}
-T {RC: 72: 0.15 V more} 5345 -322 0 0 0.2 0.2 {}
+typical base load} 5145 -750 0 0 0.2 0.2 {}
+T {RB: 48: 0.1 V more} 5145 -570 0 0 0.2 0.2 {}
+T {RC: 72: 0.15 V more} 5145 -380 0 0 0.2 0.2 {}
 T {RS1: 1.4k: QS1 under 1.5 V} 5185 -182 0 0 0.2 0.2 {}
-T {QS1: 1 mA of the string} 4990 -88 0 0 0.2 0.2 {}
+T {QS1: 1 mA of the string} 4990 -170 0 0 0.2 0.2 {}
 T {RS1E: 300, as RQ3E} 5185 38 0 0 0.2 0.2 {}
 T {RS2: 1.4k: QS2 under 1.5 V} 5505 -182 0 0 0.2 0.2 {}
 T {QS2: 1 mA of the string} 5500 -88 0 0 0.2 0.2 {}
 T {RS2E: 300, as RQ3E} 5505 38 0 0 0.2 0.2 {}
 T {decoupling to vcc} 5850 -900 0 0 0.3 0.3 {}
-T {RD1: 20: damps the line} 6645 -542 0 0 0.2 0.2 {}
-T {CD1: about 2 pF, bottom plate on vcc} 6645 -322 0 0 0.2 0.2 {}
-T {RD2: 20: damps the line} 6225 -352 0 0 0.2 0.2 {}
-T {CD2: about 2 pF} 6225 -202 0 0 0.2 0.2 {}
-T {RD3: 20: damps the line} 5865 -232 0 0 0.2 0.2 {}
-T {CD3: about 2 pF} 5865 -82 0 0 0.2 0.2 {}
+T {RD1: 20: damps the line} 6785 -542 0 0 0.2 0.2 {}
+T {CD1: about 2 pF, bottom plate on vcc} 6785 -322 0 0 0.2 0.2 {}
+T {RD2: 20: damps the line} 6365 -352 0 0 0.2 0.2 {}
+T {CD2: about 2 pF} 6365 -202 0 0 0.2 0.2 {}
+T {RD3: 20: damps the line} 6055 -232 0 0 0.2 0.2 {}
+T {CD3: about 2 pF} 6055 -82 0 0 0.2 0.2 {}
