@@ -654,11 +654,123 @@ at their idle levels, because an Icarus co-simulation in ngspice cannot be
 reset or run twice in one session. The power, start-up and test-mode benches
 run the whole block with the sequencer.
 
-Each block's shortest bench was also run once at the crossings of the
-specification's ranges (make signal-crossings). The table gives the crossings
-and what failed.
+Each block's shortest bench was also run once, outside CI, at the crossings
+of the specification's ranges: slow process at -20 C with the high supply and
+at 85 C with the low supply, fast process at 85 C with the low supply, and each
+process against the opposite passives. The slow process at -20 C with the low
+supply and the fast process at 85 C with the high supply are the sign-off's
+own corners. The table gives each block bench's main figure at the five crossings (make
+signal-crossings, output stage extracted, the rest schematic).
 
-@@CROSSTABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Block (bench)
+     - Figure
+     - ss, -20 C, 3.465 V
+     - ss, 85 C, 3.135 V
+     - ff, 85 C, 3.135 V
+     - ss, bcs passives, 3.135 V, -20 C
+     - ff, wcs passives, 3.465 V, 85 C
+     - Result
+   * - signal path (sparam)
+     - Sdd21 at 1 GHz (dB)
+     - 14.77
+     - 14.42
+     - 16.12
+     - 12.88
+     - 17.42
+     - every row met
+   * -  
+     - -3 dB bandwidth (GHz)
+     - 25.1
+     - 22.0
+     - 33.1
+     - 29.0
+     - 27.8
+     -  
+   * -  
+     - Sdd11, Sdd22 max (dB)
+     - -23.6, -13.7
+     - -16.3, -13.3
+     - -24.4, -18.1
+     - -15.7, -17.5
+     - -16.5, -14.0
+     -  
+   * -  
+     - least mu
+     - 1.135
+     - 1.136
+     - 1.152
+     - 1.151
+     - 1.135
+     -  
+   * - signal path (sig_poles)
+     - s2, b3 poles (GHz)
+     - 74, 77
+     - 67, 59
+     - 95, 93
+     - 84, 82
+     - 84, 83
+     - below the plan's pole budget at ss and 85 C, no row missed
+   * - bias (bias_load)
+     - iref (uA), worst sink ratio (%)
+     - 92.1, 0.7
+     - 90.5, 0.4
+     - 110.5, -1.5
+     - 112.5, -3.6
+     - 90.5, 3.6
+     - works; sink ratios within 3.7 %
+   * - bias (bias_startup)
+     - settling (ns), current error (%)
+     - 25.5, 0.12
+     - 28.3, 0.11
+     - 23.3, 0.14
+     - 26.4, 0.13
+     - 23.1, 0.12
+     - works
+   * - det_switch (bias_det_switch)
+     - on drop (mV)
+     - 18
+     - 20
+     - 16
+     - 21
+     - 13
+     - works
+   * - level_up (det_level_up)
+     - y without vdd_core (V)
+     - 6e-12
+     - 6e-9
+     - 7e-8
+     - 5e-12
+     - 7e-8
+     - failed at ss with bcs passives (3.135 V) before the repair, met after it
+   * - sequencer and detector (det_cosim)
+     - done cycle
+     - 23
+     - 23
+     - 23
+     - 23
+     - 23
+     - works
+   * - peak_detector (det_law)
+     - law at 125 mV (mV)
+     - 101.6
+     - 101.4
+     - 100.9
+     - @@LAWBCS@@
+     - @@LAWWCS@@
+     - operating point failed at ff with wcs passives before the bench's ramped start, works after it
+   * - read chain (det_read)
+     - codes at 0.5, 1.0, 0.5 Vppd
+     - 3, 20, 4
+     - 2, 18, 3
+     - 4, 22, 6
+     - 6, 26, 7
+     - 2, 17, 3
+     - reads; the bench's 10 uA reference is fixed, so its thresholds do not follow the rppd corner as iref does in the block
+
+The whole-block benches (testmode, thd, prbs) were not run at the crossings.
 
 The level shifter at ss with bcs passives stays in CI as a small
 configuration of its own (that corner, its bench and the row
@@ -680,3 +792,9 @@ The items below are unmet or not yet checked.
   transfer curve lies 0.6 LSB high.
 - Density and antenna rules are not run on the drawn stage alone; they belong
   to the whole die.
+- The whole-block benches (swing readings, THD, PRBS eye) were not run at the
+  crossed corners, and the read chain's block bench there uses a fixed
+  reference current (Section 8).
+- The internal poles at s2 and b3 lie below the plan's budget (Section 5.2),
+  and the bias sinks' ratio to iref moves by up to 3.7 % at the crossings of
+  process against passives.
