@@ -660,7 +660,8 @@ at 85 C with the low supply, fast process at 85 C with the low supply, and each
 process against the opposite passives. The slow process at -20 C with the low
 supply and the fast process at 85 C with the high supply are the sign-off's
 own corners. The table gives each block bench's main figure at the five crossings (make
-signal-crossings, output stage extracted, the rest schematic).
+signal-crossings at revision 7e29dca, det_law again at 49043b6 after its
+ramped start, output stage extracted, the rest schematic).
 
 .. list-table::
    :header-rows: 1
@@ -758,8 +759,8 @@ signal-crossings, output stage extracted, the rest schematic).
      - 101.6
      - 101.4
      - 100.9
-     - @@LAWBCS@@
-     - @@LAWWCS@@
+     - 99.6
+     - 102.5
      - operating point failed at ff with wcs passives before the bench's ramped start, works after it
    * - read chain (det_read)
      - codes at 0.5, 1.0, 0.5 Vppd
