@@ -20,7 +20,8 @@ delivered as a hard block.
 ## Results
 
 The figures below come from the whole sign-off run of CI on revision a950bf0
-(.ci/run on a clean clone), whose circuits and benches this revision keeps.
+(.ci/run on a clean clone). A second such run on revision fa4c42c, after the
+schematics were redrawn, gave every row's figure to within 1e-6 of these.
 The output stage is drawn, and every figure of the signal chain is taken with
 its capacitance-only extraction inside the otherwise schematic chain
 (extracted); the test-mode readings run the whole block with the
