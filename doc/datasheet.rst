@@ -27,6 +27,18 @@ comparator. The swing_seq sequencer runs a successive-approximation search and
 returns the swing as a code, because the wafer-sort tester cannot reach the
 signal band.
 
+The block diagram shows the signal path, the bias and the test-mode read
+chain.
+
+.. code-block:: text
+
+    inp,inn -- rsil 50R to vcc -- EF1 -- cascode pair (RE) -- s1 -- EF2 -- cascode pair -- s2
+                                                                                          |
+    outp,outn <-- 50R back-termination + peaking coil to vcc <-- 2 x cascode pair <-- EF3 -+
+        |
+        +-- peak detector -- threshold ladder -- comparator -- swing_seq --> code[4:0], done
+    iref -- bias --> vbn vbt vbd vcas1..3        en, test_en -- level_up --> 3.3 V domain
+
 All figures in this datasheet are untrimmed ngspice results. The output stage
 is drawn, and every figure of the signal chain comes from its capacitance-only
 extraction inside the otherwise schematic chain ("extracted"); block figures
