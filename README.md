@@ -82,8 +82,11 @@ layout (build/layout/output_stage.gds, never committed). Longer runs are make
 targets whose results are recorded in the datasheet: `make signal-offset`
 (THD and offset over 30 mismatch samples), `make signal-density` (resistor
 current densities at fast_hot), `make signal-crossings` (each block's bench at
-the crossed corners), `make transfer` (the swing-reading transfer curve) and
-`make layout-plot` (the layout picture).
+the crossed corners), `make transfer` (the swing-reading transfer curve),
+`make layout-plot` (the layout picture) and `make flow` (the sequencer through
+the kit's OpenROAD flow into build/flow, with its slack, its routing
+violations and doc/swing_seq_layout.png). The sign-off runs the same flow as
+its command bench seq_flow.
 
 The whole sign-off, over corners, temperatures and mismatch samples, is
 `signoff run` on each configuration in signoff/: dhowdriver.toml (every row of
@@ -104,9 +107,10 @@ The table lists where each view is kept.
 | layout | Magic script of the output stage and its PCell step |
 | spice | hand-written SPICE above the leaves: top level, detector, sequencer wrapper, peaking coil |
 | rtl | swing_seq sequencer in SystemVerilog |
+| flow | ORFS settings, constraints and timing script of the sequencer |
 | benches | ngspice testbenches of the sign-off rows, with block benches in benches/blocks and the crossed corners in benches/crossed |
 | scripts | Tcl measurement scripts that turn bench data into figures, and the PRBS7 source generator |
 | tests | the project's own tests, with their inputs in tests/cases and planted faults in tests/faults |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | datasheet, design review table, design failures and the plots |
-| mk | make fragments of the layout, the signal path and the read chain |
+| mk | make fragments of the layout, the signal path, the read chain and the sequencer flow |
