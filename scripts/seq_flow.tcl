@@ -219,8 +219,11 @@ proc seqflow::run {work} {
     variable corners
     variable threads
 
-    if {![info exists ::env(FLOW_HOME)] || ![file isdirectory $::env(FLOW_HOME)]} {
-        error "FLOW_HOME does not name the ORFS flow folder"
+    if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} {
+        set ::env(FLOW_HOME) /opt/orfs/flow
+    }
+    if {![file isfile [file join $::env(FLOW_HOME) Makefile]]} {
+        error "FLOW_HOME ($::env(FLOW_HOME)) holds no ORFS flow"
     }
     set work [file normalize $work]
     file delete -force $work
