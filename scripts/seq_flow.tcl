@@ -180,7 +180,7 @@ proc seqflow::judge {folder} {
         lappend hold $corner_hold
     }
 
-    set log [file join $folder route.log]
+    set log [file join $folder route_log.txt]
     set drc [drc_violations [file join $folder route_drc.rpt] $log]
     set antenna [antenna_violations $log]
     set size [size [file join $folder metrics.json]]
@@ -262,7 +262,7 @@ proc seqflow::run {work} {
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
     file copy -force [file join $reports 5_route_drc.rpt] [file join $judged route_drc.rpt]
-    file copy -force [file join $logs 5_2_route.log] [file join $judged route.log]
+    file copy -force [file join $logs 5_2_route.log] [file join $judged route_log.txt]
     file copy -force [file join $logs 6_report.json] [file join $judged metrics.json]
     return [list $judged $seconds]
 }

@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts lib testing.tcl]
 
 set case_folder [testing::case_file seq_flow]
-set report_names {setup_slow.rpt hold_slow.rpt setup_fast.rpt hold_fast.rpt route_drc.rpt route.log metrics.json}
+set report_names {setup_slow.rpt hold_slow.rpt setup_fast.rpt hold_fast.rpt route_drc.rpt route_log.txt metrics.json}
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -132,8 +132,8 @@ test violated-hold {a violated hold path gives a negative slack} -body {
 test clean-route {an empty DRC report and a last count of zero give no violation} -body {
     set folder [case_copy clean]
     testing::write [file join $folder route_drc.rpt] ""
-    edit [file join $folder route.log] {Number of violations = 2\.} {Number of violations = 0.}
-    edit [file join $folder route.log] {Found 1 net violations} {Found 0 net violations}
+    edit [file join $folder route_log.txt] {Number of violations = 2\.} {Number of violations = 0.}
+    edit [file join $folder route_log.txt] {Found 1 net violations} {Found 0 net violations}
     judge_misses $folder {drc_violations 0 0 antenna_violations 0 0 route_violations 0 0}
 } -result ""
 
@@ -149,7 +149,7 @@ test missing-reports {each missing report is refused} -body {
         lappend results $name [refusal $folder [string map {. \\.} $name]]
     }
     set results
-} -result {setup_slow.rpt refused hold_slow.rpt refused setup_fast.rpt refused hold_fast.rpt refused route_drc.rpt refused route.log refused metrics.json refused}
+} -result {setup_slow.rpt refused hold_slow.rpt refused setup_fast.rpt refused hold_fast.rpt refused route_drc.rpt refused route_log.txt refused metrics.json refused}
 
 test empty-timing-report {an empty timing report is refused} -body {
     set folder [case_copy empty]
@@ -198,19 +198,19 @@ test truncated-path {a path cut off before its slack is refused} -body {
 
 test count-disagrees {a DRC report that disagrees with the router's count is refused} -body {
     set folder [case_copy disagree]
-    edit [file join $folder route.log] {Number of violations = 2\.} {Number of violations = 1.}
+    edit [file join $folder route_log.txt] {Number of violations = 2\.} {Number of violations = 1.}
     refusal $folder {ends with 1 violations, but .* lists 2}
 } -result refused
 
 test count-garbled {an unreadable count of the router is refused} -body {
     set folder [case_copy countgarbled]
-    edit [file join $folder route.log] {Number of violations = 2\.} {Number of violations = two.}
-    refusal $folder {route\.log line \d+: cannot read}
+    edit [file join $folder route_log.txt] {Number of violations = 2\.} {Number of violations = two.}
+    refusal $folder {route_log\.txt line \d+: cannot read}
 } -result refused
 
 test route-incomplete {a router log without its completion is refused} -body {
     set folder [case_copy incomplete]
-    edit [file join $folder route.log] {\[INFO DRT-0198\] Complete detail routing\.} {}
+    edit [file join $folder route_log.txt] {\[INFO DRT-0198\] Complete detail routing\.} {}
     refusal $folder {did not complete}
 } -result refused
 
@@ -223,7 +223,7 @@ test route-garbled {an unknown line in the DRC report is refused} -body {
 
 test antenna-missing {a router log without an antenna check is refused} -body {
     set folder [case_copy antenna]
-    edit [file join $folder route.log] {\[INFO ANT-0002\][^\n]*\n} {}
+    edit [file join $folder route_log.txt] {\[INFO ANT-0002\][^\n]*\n} {}
     refusal $folder {holds no antenna check}
 } -result refused
 
