@@ -97,7 +97,7 @@ signoff/dhowdriver.toml; a figure marked *pending* is on signoff/pending.
      - minor
      - One cycle table, done at cycle 19; two settling cycles a trial
        (R3-1) later moved done to cycle 23.
-     - Icarus test of swing_seq (make check) checks done at cycle 23
+     - seq_bench (sequencer_bench) checks done at cycle 23
    * - DR-13
      - HBT comparator input conducts from det_ref while vcc_det is off.
      - minor

@@ -339,7 +339,7 @@ wcs passives and at typ, make signal-crossings.
 
 Icarus 13 returned true for `$isunknown` on a concatenation of known values.
 The bench tests each output with a reduction XOR compared against 1'bx
-instead. Run: tests/swing_seq.test.
+instead. Run: seq_bench.
 
 5 Benches
 =========
