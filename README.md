@@ -58,9 +58,10 @@ The output stage's own configuration passed (DRC 0 errors, LVS 41 devices
 and 11 ports matched, 562 fF of extracted wiring, 154.0 by 112.5 um), and so
 did the level shifter's crossed-corner configuration. The stretch bandwidth
 of 30 GHz after extraction is met at fast_hot and at typical and -20 C only
-(28.95 GHz at typical and 27 C, 21.97 GHz at slow_cold and 85 C). The model,
-the sequencer's own bench and its OpenROAD flow are not built yet, and stand
-in signoff/pending. The sign-off labels the chain's rows "on the schematic",
+(28.95 GHz at typical and 27 C, 21.97 GHz at slow_cold and 85 C). The
+real-number model and its bench were added after that run, so their rows are
+not in the table above. The sequencer's own bench and its OpenROAD flow are
+not built yet, and stand in signoff/pending. The sign-off labels the chain's rows "on the schematic",
 because every block but the output stage is a schematic; "extracted" above is
 the specification's term for that chain with the output stage extracted.
 
@@ -68,8 +69,11 @@ the specification's term for that chain with the output stage extracted.
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
 ngspice 45, xschem, Magic, a Python with the klayout module (`$PYTHON_EXE`,
-for the kit's PCells), Icarus Verilog, Tcl 8.6 with tcllib, and the sign-off
-command `signoff`. Only a last line of SIGNOFF PASS from `signoff` counts as
+for the kit's PCells), Icarus Verilog, Verilator 5, Tcl 8.6 with tcllib, and
+the sign-off command `signoff`. The real-number model runs in Verilator, which
+takes its unpacked real parameter arrays (the ladder thresholds) and runs the
+two PRBS15 eyes in about 2 s after a 10 s build, where Icarus rejects such
+parameters. Only a last line of SIGNOFF PASS from `signoff` counts as
 signed off. Two commands do the rest on a fresh machine:
 
 ```
@@ -82,8 +86,9 @@ layout (build/layout/output_stage.gds, never committed). Longer runs are make
 targets whose results are recorded in the datasheet: `make signal-offset`
 (THD and offset over 30 mismatch samples), `make signal-density` (resistor
 current densities at fast_hot), `make signal-crossings` (each block's bench at
-the crossed corners), `make transfer` (the swing-reading transfer curve) and
-`make layout-plot` (the layout picture).
+the crossed corners), `make transfer` (the swing-reading transfer curve),
+`make layout-plot` (the layout picture) and `make model-eyes` (the model's
+NRZ and PAM-4 eye diagrams at typ).
 
 The whole sign-off, over corners, temperatures and mismatch samples, is
 `signoff run` on each configuration in signoff/: dhowdriver.toml (every row of
@@ -103,8 +108,8 @@ The table lists where each view is kept.
 | xschem | leaf cells as xschem schematics, each device with the reason for its size |
 | layout | Magic script of the output stage and its PCell step |
 | spice | hand-written SPICE above the leaves: top level, detector, sequencer wrapper, peaking coil |
-| rtl | swing_seq sequencer in SystemVerilog |
-| benches | ngspice testbenches of the sign-off rows, with block benches in benches/blocks and the crossed corners in benches/crossed |
+| rtl | swing_seq sequencer in SystemVerilog, and the real-number model of the driver and detector |
+| benches | ngspice testbenches of the sign-off rows, with block benches in benches/blocks, the crossed corners in benches/crossed, and the model bench's decks and SystemVerilog testbench in benches/model |
 | scripts | Tcl measurement scripts that turn bench data into figures, and the PRBS7 source generator |
 | tests | the project's own tests, with their inputs in tests/cases and planted faults in tests/faults |
 | signoff | sign-off configuration, the locked limits and the pending list |
