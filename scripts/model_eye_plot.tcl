@@ -104,7 +104,8 @@ proc model_eye_plot::plot {folder output_folder} {
 }
 
 # model_eye_plot.tcl RUN_FOLDER OUTPUT_FOLDER, with MODEL_CORNER naming the
-# run's corner
+# run's corner. The PNGs it writes are generated, and make model-eyes redraws
+# them from a fresh run at typ.
 if {[info script] eq $::argv0} {
     figures::main [info script] {
         if {[llength $argv] != 2 || ![info exists ::env(MODEL_CORNER)]} {
