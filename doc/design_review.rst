@@ -138,7 +138,8 @@ signoff/dhowdriver.toml; a figure marked *pending* is on signoff/pending.
 
 The first cut was reviewed from its netlists and from the logs and figures of
 a whole sign-off run (rows R3), and the plan for drawing the output stage was
-read against the specification and the locks (rows RV). The crossed corners
+read against the specification and the locks, as was the plan for the model
+and the sequencer's flow (rows RV). The crossed corners
 gave row X-1. Each row was shown by
 the failing case given, and was fixed at its cause without easing a limit.
 The table below lists them.
@@ -250,3 +251,25 @@ The table below lists them.
        the preamplifier referred to its input, and the latch at its balanced
        point, printed as an estimate and carried in the error budget.
      - det_noise block bench
+   * - RV-2
+     - A tanh taken from the output stage alone compresses 1 dB at 1.27 Vppd,
+       where the whole chain does at about 1.6 to 1.7 Vppd, because the first
+       two stages compress too, so such a model could not agree with the
+       chain within 0.5 dB.
+     - serious
+     - The model's tanh is fitted to a DC sweep of the whole signal path up to
+       1.5 dB of compression. Its agreement is measured on a 1 GHz tone
+       stepped through twelve amplitudes on the chain and on the model, by
+       the same code.
+     - model bench at every corner (row model_agreement at typ: 0.14 dB;
+       row model_compression and the planted fault output_tail_mirror_half)
+   * - RV-5
+     - The fitted detector law exists only inside the model bench at one
+       corner, while the sequencer bench has no corner, may not read another
+       bench's results, and is rerun alone by the logic fault.
+     - minor
+     - The sequencer bench drives swing_seq around a behavioural detector and
+       comparator on the specified code law (threshold of code n at
+       0.35 V + (n - 0.5) x 0.95 V / 31 of swing).
+     - seq_bench (rows sequencer_bench and sequencer_reset) and the planted
+       fault done_before_lsb

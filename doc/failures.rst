@@ -445,3 +445,70 @@ cascode. The cascode collectors are now widened in Metal1 on the side away
 from the emitter and stacked up in the channel, which leaves 3.0 fF (mostly
 the device's own metal) and gives mu 1.036 at the same point. Run: sparam at
 fast_hot, -20 C, with the extracted stage.
+
+7 Real-number model
+===================
+
+The failures below were met while the model and its bench were built. Each
+run named is the model bench (signoff sim signoff/dhowdriver.toml model) with
+the output stage extracted.
+
+7.1 Tanh bound voided the planted fault's run
+---------------------------------------------
+
+With the tanh's residual bound at 0.15 dB, the run with the output-tail
+mirror at half its multiplier stopped with an error (the tanh missed the DC
+sweep by 0.166 dB), because the halved tails clip the output stage harder
+than a tanh. A bench that stops gives no figure, so the fault would have
+counted as a crash and not as a catch. The bound is now 0.25 dB, half the
+0.5 dB agreement limit, which leaves the other half to the difference between
+the static curve and the 1 GHz tone. The clean design fits within 0.08 to
+0.13 dB and the faulty one within 0.17 dB. Runs: model at typical, clean and
+with the patch applied in a scratch copy.
+
+7.2 Tone steps too coarse for a low compression point
+-----------------------------------------------------
+
+The first tone stepped through nine amplitudes of 1.5 ns (0.2, 1.0, 1.4 Vppd
+and up, at the small-signal gain). With the halved output tails the 1 dB
+point fell between the second and third steps, the three-step interpolation
+took in the small-signal step, and model and chain disagreed by 0.89 dB at
+typical and 0.84 dB at slow_cold, against 0.16 dB and 0.12 dB for the clean
+design. The tone now
+steps through twelve amplitudes of 1 ns (0.2, 0.6, 0.9, 1.1 to 2.3 Vppd in
+0.2 V steps, 2.6, 3.0), and the faulty design agrees within 0.19 dB. The
+chain settles within 0.001 dB in the first period after a step at typical,
+so a 1 ns step is measured over its whole period. Runs: model at typical and
+slow_cold with the patch, then model at typical with and without it.
+
+7.3 The chain's .ac disagrees with its DC gain below 100 MHz
+------------------------------------------------------------
+
+The small-signal slope of the DC sweep at typical is 3.44, the .ac gives 3.02
+from 0.1 to 1 GHz and 2.70 at 100 Hz. A transient step of 20 mV of EMF
+settles to a gain of 3.06 within 1 ns and to 3.42 after about 100 ns, which
+agrees with the DC sweep and not with the .ac below about 30 MHz. The slow
+part may be the HBTs' self-heating, whose small-signal form in the .ac would
+then have the wrong sign. This was not pursued further. The model
+takes its gain and filter from the .ac from 0.1 GHz up, where the two agree,
+refers the tanh to the output through vsat, and leaves out the slow rise of
+the gain. Runs: chain deck at typical (.ac from 100 Hz to 1 GHz, and a 2 us
+transient step without the tone). A first step run that left the 1 GHz tone
+in the deck was stopped after 12 minutes and gave no result.
+
+7.4 A measure lost after reset
+------------------------------
+
+The chain deck printed its 1 GHz gain after the tone's transient, where the
+measure of the .ac plot no longer exists, and ngspice reported "no such
+variable". The gain is now printed right after the measure, before the
+transient resets the circuit. Run: model at typical.
+
+7.5 Bench run time
+------------------
+
+The first bench ran for 4 minutes 10 s at typical with other runs on the
+machine (chain 121 s, detector 100 s). The tone was cut from 20 ns at a 5 ps
+largest step to 12 ns at 10 ps, the DC sweep from 121 to 101 points, and the
+detector from six swings of 140 ns to five of 120 ns. A run now takes about
+2 CPU minutes at slow_cold. Runs: model at slow_cold and typical.
