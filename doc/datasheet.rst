@@ -921,11 +921,12 @@ model_compression at every corner, at 1.14 Vppd or more. A tanh that gives
 the specification's 3 % THD (harmonics 2 to 6) at exactly 1.0 Vppd has
 vsat = 0.898 V and compresses 1 dB at 1.14 Vppd, so a driver whose fitted
 tanh compresses lower would miss the THD limit. The planted fault
-output_tail_mirror_half (MPT in the bias block at m=5 instead of 10) halves
-the output tails, so the output clips at 1.04 Vppd (DC sweep). The model then
-compresses at 0.949 Vppd at typical and 0.947 Vppd at slow_cold, and the row
-fails. The chain gives 0.970 Vppd at typical, so the model still agrees
-within 0.19 dB.
+interstage_tails_at_input_size draws the interstage's tail resistors at the
+input stage's 4 um width instead of 8 um, which halves the interstage tails.
+The model then compresses at 1.097 Vppd at typical, 1.086 Vppd at slow_cold
+and 1.119 Vppd at fast_hot, and the row fails at every corner. The thd bench
+at typical gives 3.30 % for the same fault, so the row and the THD limit
+agree (model and thd benches on a patched copy of revision a68e437).
 
 8.4 Eyes
 --------
@@ -1250,11 +1251,11 @@ sign-off, which must then see the named row fail.
    * - output_tails_on_vbn
      - the output stage's tail bias pin wired to vbn at the top level
      - row thd
-   * - output_tail_mirror_half
-     - the bias block's output-tail mirror device MPT at half its multiplier,
-       which halves the output tails
+   * - interstage_tails_at_input_size
+     - the interstage's tail resistors drawn at the input stage's 4 um width,
+       which halves the interstage tails
      - row model_compression (the fitted compression swing falls to
-       0.95 Vppd)
+       1.09 to 1.12 Vppd)
    * - done_before_lsb
      - the sequencer's last step counted from 0, so done rises in cycle 22
        while the LSB is still on trial
@@ -1414,6 +1415,10 @@ allowances, and checks that were not run, each with its reason.
   checked.
 - The model's detector readings use a 25 ohm output stand-in and are not
   held to any row (Section 8.5).
+- The model bench's detector deck found no operating point at fast_hot with
+  the bias block's output-tail mirror at half its size, a planted fault that
+  was tried and replaced, so a bias slip of that kind would stop the bench
+  rather than fail a row.
 - The sequencer's timing uses the flow's one nominal extraction at both
   Liberty corners, not minimum and maximum RC. The routed sequencer's GDS
   was not run through the kit's DRC or LVS.

@@ -262,7 +262,8 @@ The table below lists them.
        stepped through twelve amplitudes on the chain and on the model, by
        the same code.
      - model bench at every corner (row model_agreement at typ: 0.14 dB;
-       row model_compression and the planted fault output_tail_mirror_half)
+       row model_compression and the planted fault
+       interstage_tails_at_input_size)
    * - RV-5
      - The fitted detector law exists only inside the model bench at one
        corner, while the sequencer bench has no corner, may not read another
