@@ -148,8 +148,10 @@ the crossed corners that cover them are given in Section 10.
 The table gives the specification's limits, the typical corner (tt, 3.3 V,
 27 C) and the worst case over the sign-off corners, temperatures and mismatch
 samples, all from the whole sign-off run of CI on revision a950bf0. The
-signal chain runs with the output stage extracted, and the test-mode readings
-run the whole block, output stage extracted, with the sequencer acting.
+whole sign-off run with --release on revision 70f2277 gave every row the same
+figure to the printed digits. The signal chain runs with the output stage
+extracted, and the test-mode readings run the whole block, output stage
+extracted, with the sequencer acting.
 
 .. list-table::
    :header-rows: 1
@@ -1238,6 +1240,11 @@ and detector runs and compares the two (Section 8). The sequencer's bench and
 its flow run once, with no analog corner, because the logic bench uses the
 specified code law and the flow times the standard cells at their own slow
 and fast corners (Section 6).
+
+The whole sign-off with --release, which admits no open item, passed on
+revision 70f2277 for all three configurations: the driver's (28 of 28
+specification items and 3 of 3 planted faults, 881 s on 8 cores), the drawn
+output stage's and the crossed-corner level shifter's.
 
 Each planted fault below is a patch applied to a copy of the project by the
 sign-off, which must then see the named row fail.

@@ -4,9 +4,10 @@ dhowdriver is a linear differential modulator driver for the transmit lane of a
 coherent optical link, built in IHP SG13G2 with npn13G2 HBTs on a 3.3 V supply.
 It drives a 100 ohm differential modulator with 15.6 dB of gain and a bandwidth
 of 29 GHz at typical (22 GHz at the slow corner and 85 C), with its output
-stage extracted. A test mode, in which an on-chip peak detector and a successive-approximation sequencer report
-the output swing as a 5-bit code, serves the wafer-sort tester. It is
-delivered as a hard block.
+stage extracted. A test mode, in which an on-chip peak detector and a
+successive-approximation sequencer report the output swing as a 5-bit code,
+serves the wafer-sort tester. It is delivered as a hard block, with a
+real-number SystemVerilog model fitted to the transistors at each corner.
 
 ```
  inp,inn ─ rsil 50R to vcc ─ EF1 ─ cascode pair (RE) ─ s1 ─ EF2 ─ cascode pair ─ s2
@@ -19,19 +20,20 @@ delivered as a hard block.
 
 ## Results
 
-The figures below come from the whole sign-off run of CI on revision a950bf0
-(.ci/run on a clean clone). A second such run on revision fa4c42c, after the
-schematics were redrawn, gave every row's figure to within 1e-6 of these.
-The output stage is drawn, and every figure of the signal chain is taken with
-its capacitance-only extraction inside the otherwise schematic chain
-(extracted); the test-mode readings run the whole block with the
-extracted output stage and the sequencer acting. Typical is tt, 3.3 V, 27 C;
-the worst case is taken over the typical, slow_cold (ss, wcs, 3.135 V, -20 C)
-and fast_hot (ff, bcs, 3.465 V, 85 C) corners, with the S-parameter rows also
-at -20, 27 and 85 C on each corner and eight mismatch samples where the row
-names them. Rows not yet met or not yet built stand in signoff/pending.
+The figures below come from the whole sign-off run `signoff run --release` of
+the driver's configuration on revision 70f2277. Its rows agree with those of
+the earlier CI runs to the last printed digit. The output stage is drawn, and
+every figure of the signal chain is taken with its capacitance-only extraction
+inside the otherwise schematic chain (extracted); the test-mode readings run
+the whole block with the extracted output stage and the sequencer acting. The
+model's figures come from the real-number model fitted to that chain at the
+same corner, and the sequencer's from Icarus and from its routed layout.
+Typical is tt, 3.3 V, 27 C; the worst case is taken over the typical,
+slow_cold (ss, wcs, 3.135 V, -20 C) and fast_hot (ff, bcs, 3.465 V, 85 C)
+corners, with the S-parameter rows also at -20, 27 and 85 C on each corner
+and eight mismatch samples where the row names them.
 
-| Figure | Limit | Typical | Worst case | Where | Netlist |
+| Figure | Limit | Typical | Worst case | Where | Source |
 |---|---|---|---|---|---|
 | Sdd21 at 1 GHz | at least 12 dB | 15.6 dB | 14.4 dB | slow_cold, 85 C | extracted |
 | -3 dB bandwidth | at least 20 GHz | 29.0 GHz | 22.0 GHz | slow_cold, 85 C | extracted |
@@ -51,29 +53,40 @@ names them. Rows not yet met or not yet built stand in signoff/pending.
 | Swing reading at 0.5 Vppd, 8 mismatch samples | within 10 % | | 6.76 % | typ, sample 4 | extracted |
 | Swing reading at 1.0 Vppd, 8 mismatch samples | within 10 % | | 3.93 % | typ, sample 1 | extracted |
 | Swing reading, probe-card load | within 10 % | 0.64 %, 0.64 % | | typical only | extracted |
+| Model 1 dB compression swing against the chain | within 0.5 dB | 0.14 dB (1.746 against 1.718 Vppd) | | typical only | model and extracted |
+| Model 1 dB compression swing | at least 1.14 Vppd | 1.746 Vppd | 1.709 Vppd | slow_cold | model |
+| PAM-4 eye at 28 GBd, least of three over a third of the swing (stretch) | at least 0.6 | 0.843 | 0.801 | slow_cold | model |
+| Sequencer bench failures | 0 | 0 | | no corner | Icarus |
+| Sequencer outputs unknown after reset | 0 | 0 | | no corner | Icarus |
+| Sequencer setup slack, 5 % derate | at least 0 ns | | 5.220 ns | slow Liberty corner | routed layout |
+| Sequencer hold slack, 5 % derate | at least 0 ns | | 0.134 ns | fast Liberty corner | routed layout |
+| Sequencer routing violations | 0 | | 0 | | routed layout |
 | Drawn stage alone, Sdd22 to 14 GHz | at most -10 dB | -16.9 dB | -14.4 dB | slow_cold, 85 C | extracted |
 | Level shifter off without vdd_core | at most 0.3 V | | 4.9e-12 V | ss, bcs passives, 3.135 V, -20 C | schematic |
 
-The output stage's own configuration passed (DRC 0 errors, LVS 41 devices
+The output stage's own configuration passes (DRC 0 errors, LVS 41 devices
 and 11 ports matched, 562 fF of extracted wiring, 154.0 by 112.5 um), and so
-did the level shifter's crossed-corner configuration. The stretch bandwidth
+does the level shifter's crossed-corner configuration. The stretch bandwidth
 of 30 GHz after extraction is met at fast_hot and at typical and -20 C only
-(28.95 GHz at typical and 27 C, 21.97 GHz at slow_cold and 85 C). The
-real-number model and its bench were added after that run, so their rows are
-not in the table above. The sequencer's own bench and its OpenROAD flow are
-not built yet, and stand in signoff/pending. The sign-off labels the chain's rows "on the schematic",
-because every block but the output stage is a schematic; "extracted" above is
-the specification's term for that chain with the output stage extracted.
+(28.95 GHz at typical and 27 C, 21.97 GHz at slow_cold and 85 C). Every
+planted fault (two in circuits, one in the layout, one in the logic and one
+at the crossed corner) is caught by its row. signoff/pending is empty. The
+sign-off labels the chain's rows "on the schematic", because every block but
+the output stage is a schematic; "extracted" above is the specification's
+term for that chain with the output stage extracted.
 
 ## Set-up and use
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
 ngspice 45, xschem, Magic, a Python with the klayout module (`$PYTHON_EXE`,
-for the kit's PCells), Icarus Verilog, Verilator 5, Tcl 8.6 with tcllib, and
-the sign-off command `signoff`. The real-number model runs in Verilator, which
-takes its unpacked real parameter arrays (the ladder thresholds) and runs the
-two PRBS15 eyes in about 2 s after a 10 s build, where Icarus rejects such
-parameters. Only a last line of SIGNOFF PASS from `signoff` counts as
+for the kit's PCells), Icarus Verilog, Verilator 5, OpenROAD with Yosys and
+the OpenROAD flow scripts (`$FLOW_HOME`, default `/opt/orfs/flow`), Tcl 8.6
+with tcllib, and the sign-off command `signoff`. Icarus runs the sequencer in
+its own bench and inside ngspice (d_cosim). The real-number model runs in
+Verilator, which takes its unpacked real parameter arrays (the ladder
+thresholds) and runs the two PRBS15 eyes in about 2 s after a 10 s build,
+where Icarus rejects such parameters. The plot targets install gnuplot,
+librsvg and ImageMagick from Debian where they are missing. Only a last line of SIGNOFF PASS from `signoff` counts as
 signed off. Two commands do the rest on a fresh machine:
 
 ```
@@ -89,18 +102,21 @@ current densities at fast_hot), `make signal-crossings` (each block's bench at
 the crossed corners), `make transfer` (the swing-reading transfer curve),
 `make layout-plot` (the layout picture), `make flow` (the sequencer through
 the kit's OpenROAD flow into build/flow, with its slack, its routing
-violations and doc/swing_seq_layout.png) and `make model-eyes` (the model's
-NRZ and PAM-4 eye diagrams at typ). The sign-off runs the same flow as its
-command bench seq_flow.
+violations and doc/swing_seq_layout.png), `make model-eyes` (the model's
+NRZ and PAM-4 eye diagrams at typ), `make plots` (the datasheet's
+S-parameter, THD and PRBS eye plots from runs at typ and the corners) and
+`make schematic-plots` (pictures of four leaf schematics). The sign-off runs
+the same flow as its command bench seq_flow.
 
 The whole sign-off, over corners, temperatures and mismatch samples, is
 `signoff run` on each configuration in signoff/: dhowdriver.toml (every row of
 the driver), output_stage.toml (the drawn stage: DRC, LVS, extraction and its
 own return-loss row) and level_up_ss_bcs.toml (the level shifter at the one
 crossed corner that failed before its repair). The continuous-integration
-script `.ci/run` installs Tcl where it is missing, builds everything, runs
-`make check` and the three sign-off runs side by side, and prints
-signoff/pending.
+script `.ci/run` installs Tcl where it is missing, checks for the other
+tools, builds everything, runs `make check` and the three sign-off runs side
+by side, and prints signoff/pending, which lists every figure not yet met
+and every part not yet built (empty at present).
 
 ## Contents
 
@@ -118,4 +134,4 @@ The table lists where each view is kept.
 | tests | the project's own tests, with their inputs in tests/cases and planted faults in tests/faults |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | datasheet, design review table, design failures and the plots |
-| mk | make fragments of the layout, the signal path, the read chain and the sequencer flow |
+| mk | make fragments of the layout, the signal path, the read chain, the sequencer flow, the model eyes and the plots |
