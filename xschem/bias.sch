@@ -355,7 +355,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 5330 -740 0 0 {name=RA
 w=4e-6
-l=1.564e-6
+l=3.021e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -363,8 +363,8 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 5330 -560 0 0 {name=RB
-w=5e-6
-l=0.655e-6
+w=10e-6
+l=0.643e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -373,7 +373,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 5330 -370 0 0 {name=RC
 w=4e-6
-l=0.84e-6
+l=1.559e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -925,10 +925,11 @@ helper} 4385 -182 0 0 0.2 0.2 {}
 T {MVBTOFF: holds the tail bases at
 their emitters when off} 4700 -85 0 0 0.2 0.2 {}
 T {cascode base string} 5120 -900 0 0 0.3 0.3 {}
-T {RA: 119: 0.25 V with 2 mA and
-typical base load} 5145 -750 0 0 0.2 0.2 {}
-T {RB: 48: 0.1 V more} 5145 -570 0 0 0.2 0.2 {}
-T {RC: 72: 0.15 V more} 5145 -380 0 0 0.2 0.2 {}
+T {RA: 214: 0.45 V with 2.1 mA, so the
+input pair runs at 0.75 V against
+self-heating} 5145 -750 0 0 0.2 0.2 {}
+T {RB: 24: 0.05 V more} 5145 -570 0 0 0.2 0.2 {}
+T {RC: 119: 0.25 V more} 5145 -380 0 0 0.2 0.2 {}
 T {RS1: 1.4k: QS1 under 1.5 V} 5185 -182 0 0 0.2 0.2 {}
 T {QS1: 1 mA of the string} 4990 -170 0 0 0.2 0.2 {}
 T {RS1E: 300, as RQ3E} 5185 38 0 0 0.2 0.2 {}

@@ -21,33 +21,33 @@ C {sg13g2_pr/rsil.sym} -820 -250 2 0 {name=RTp w=2.000u l=13.065u model=rsil bod
 T {50 ohm termination to vcc} -120 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} -760 -100 1 0 {name=RBp w=2.000u l=3.015u model=rsil body=gnd spiceprefix=X b=0 m=1}
 T {EF1 base damping\nagainst the bump} -800 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -680 -100 0 0 {name=QEFp[2:0] model=npn13G2 spiceprefix=X Nx=1}
-T {EF1, 3 mA in 3 separate\nNx=1 units, each with\nits own mismatch} -640 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -660 0 0 0 {name=RLSp w=8.000u l=2.810u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {0.3 V level shift at 3 mA,\nwide to cut its mismatch} -860 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -680 -100 0 0 {name=QEFp[5:0] model=npn13G2 spiceprefix=X Nx=1}
+T {EF1, 6 mA in 6 separate\nNx=1 units, each with\nits own mismatch} -640 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -660 0 0 0 {name=RLSp w=32.000u l=5.880u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.3 V level shift at 6 mA,\n32 um wide against mismatch} -860 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -580 0 0 0 {name=CLSp model=cap_cmim w=14.142u l=14.142u m=1 spiceprefix=X}
 T {bypasses the level\nshift above 5 GHz} -560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -660 120 0 0 {name=RCp w=4.000u l=4.353u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {absorbs 0.9 V of the sink\ndrop, 4 um for density} -860 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -680 200 0 0 {name=QSEFp[2:0] model=npn13G2 spiceprefix=X Nx=1}
-T {EF1 sink, 3 Nx=1 units: its\nmismatch lands 1:1 on RLS} -880 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -660 300 0 0 {name=RSEFp w=8.000u l=2.810u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {100 ohm, 0.3 V at 3 mA,\nwide to cut its mismatch} -860 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -500 170 0 0 {name=CBp model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -660 120 0 0 {name=RCp w=8.000u l=4.353u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {absorbs 0.9 V of the sink\ndrop, 8 um for density} -860 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -680 200 0 0 {name=QSEFp[11:0] model=npn13G2 spiceprefix=X Nx=1}
+T {EF1 sink, 12 Nx=1 units: its\nmismatch lands 1:1 on RLS} -880 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -660 300 0 0 {name=RSEFp w=32.000u l=5.880u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {50 ohm, 0.3 V at 6 mA,\nwide against mismatch} -860 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -500 170 0 0 {name=CBp model=cparasitic C=10f spiceprefix=X}
 T {b1 wiring} -560 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -400 100 0 0 {name=QPp[2:0] model=npn13G2 spiceprefix=X Nx=1}
-T {input pair, 3 mA in\n3 Nx=1 units} -470 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -400 100 0 0 {name=QPp[8:0] model=npn13G2 spiceprefix=X Nx=1}
+T {input pair, 3 mA in 9 Nx=1\nunits, area against self-\nheating and offset} -470 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -400 0 0 0 {name=QCp model=npn13G2 spiceprefix=X Nx=3}
-T {cascode keeps the\npair under 1 V} -520 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -380 -100 0 0 {name=RLp w=4.000u l=0.501u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {0.15 V per side,\npole near 90 GHz} -520 -130 0 0 0.2 0.2 {}
+T {cascode holds the\npair at 0.75 V} -520 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -380 -100 0 0 {name=RLp w=16.000u l=2.815u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.15 V per side, long\nagainst mismatch} -520 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -400 200 0 0 {name=QSTp[2:0] model=npn13G2 spiceprefix=X Nx=1}
 T {pair tail, 3 mA from\nvbn, 3 Nx=1 units} -470 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -380 300 0 0 {name=RSTp w=4.000u l=1.271u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {100 ohm, 0.3 V at 3 mA} -470 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -320 100 0 0 {name=CKp model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -320 100 0 0 {name=CKp model=cparasitic C=5f spiceprefix=X}
 T {cascode emitter\nwiring} -310 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -300 190 0 0 {name=CEp model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -300 190 0 0 {name=CEp model=cparasitic C=7f spiceprefix=X}
 T {pair emitter\nwiring} -290 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -300 -20 0 0 {name=CWp model=cparasitic C=5f spiceprefix=X}
 T {s1 wiring} -290 -20 0 0 0.2 0.2 {}
@@ -94,7 +94,10 @@ N -380 130 -380 150 {}
 N -380 150 -380 170 {}
 N -380 150 -300 150 {lab=e1p}
 C {lab_wire.sym} -340 150 0 0 {name=l8 sig_type=std_logic lab=e1p}
-N -300 150 -30 150 {}
+N -300 150 -60 150 {}
+N -60 150 -30 150 {}
+N -60 150 -60 230 {}
+N -60 230 -30 230 {}
 N -300 150 -300 160 {}
 N -380 230 -380 270 {lab=eSTp}
 C {lab_wire.sym} -380 250 0 0 {name=l9 sig_type=std_logic lab=eSTp}
@@ -112,20 +115,20 @@ C {lab_pin.sym} -420 200 0 0 {name=l19 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -380 200 0 0 {name=l20 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 820 -250 2 1 {name=RTn w=2.000u l=13.065u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 760 -100 1 1 {name=RBn w=2.000u l=3.015u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 680 -100 0 1 {name=QEFn[2:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 660 0 0 1 {name=RLSn w=8.000u l=2.810u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 680 -100 0 1 {name=QEFn[5:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 660 0 0 1 {name=RLSn w=32.000u l=5.880u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 580 0 0 1 {name=CLSn model=cap_cmim w=14.142u l=14.142u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 660 120 0 1 {name=RCn w=4.000u l=4.353u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 680 200 0 1 {name=QSEFn[2:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 660 300 0 1 {name=RSEFn w=8.000u l=2.810u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 500 170 0 1 {name=CBn model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 400 100 0 1 {name=QPn[2:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 660 120 0 1 {name=RCn w=8.000u l=4.353u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 680 200 0 1 {name=QSEFn[11:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 660 300 0 1 {name=RSEFn w=32.000u l=5.880u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 500 170 0 1 {name=CBn model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 400 100 0 1 {name=QPn[8:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 1 {name=QCn model=npn13G2 spiceprefix=X Nx=3}
-C {sg13g2_pr/rppd.sym} 380 -100 0 1 {name=RLn w=4.000u l=0.501u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 380 -100 0 1 {name=RLn w=16.000u l=2.815u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 400 200 0 1 {name=QSTn[2:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 380 300 0 1 {name=RSTn w=4.000u l=1.271u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 320 100 0 1 {name=CKn model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 300 190 0 1 {name=CEn model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 100 0 1 {name=CKn model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 190 0 1 {name=CEn model=cparasitic C=7f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 300 -20 0 1 {name=CWn model=cparasitic C=5f spiceprefix=X}
 N 900 -100 820 -100 {}
 N 820 -220 820 -100 {}
@@ -169,7 +172,10 @@ N 380 130 380 150 {}
 N 380 150 380 170 {}
 N 380 150 300 150 {lab=e1n}
 C {lab_wire.sym} 340 150 0 0 {name=l27 sig_type=std_logic lab=e1n}
-N 300 150 30 150 {}
+N 300 150 60 150 {}
+N 60 150 30 150 {}
+N 60 150 60 230 {}
+N 60 230 30 230 {}
 N 300 150 300 160 {}
 N 380 230 380 270 {lab=eSTn}
 C {lab_wire.sym} 380 250 0 0 {name=l28 sig_type=std_logic lab=eSTn}
@@ -185,8 +191,10 @@ C {lab_pin.sym} 300 10 0 1 {name=l36 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 300 220 0 1 {name=l37 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 420 200 0 1 {name=l38 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 380 200 0 1 {name=l39 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 0 150 1 0 {name=RE w=8.000u l=0.562u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {sets +4 dB with the HBT\nemitter resistance} -60 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 150 1 0 {name=RE w=8.000u l=1.300u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {sets +3 dB with the HBT emitter\nresistance, and holds the thermal\nshare of the pair near 1 %} -60 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 230 1 0 {name=CRE model=cap_cmim w=7.000u l=7.000u m=1 spiceprefix=X}
+T {RC degeneration,\nzero near 40 GHz} -60 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RCM w=8.000u l=0.500u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {0.15 V common, holds s1\nbelow vcc - 0.15 V in limiting} 20 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 180 -330 2 0 {name=CCAS model=cap_cmim w=12.910u l=12.910u m=1 spiceprefix=X}

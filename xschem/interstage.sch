@@ -30,21 +30,21 @@ C {sg13g2_pr/npn13G2.sym} -700 200 0 0 {name=QSEFp[3:0] model=npn13G2 spiceprefi
 T {EF2 sink, 4 mA from vbn,\n4 Nx=1 units} -900 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -680 300 0 0 {name=RSEFp w=5.000u l=1.175u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {75 ohm, 0.3 V at 4 mA,\n5 um for density} -880 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -500 170 0 0 {name=CBp model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -500 170 0 0 {name=CBp model=cparasitic C=7f spiceprefix=X}
 T {b2 wiring} -560 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -400 100 0 0 {name=QPp[5:0] model=npn13G2 spiceprefix=X Nx=1}
-T {interstage pair, 6 mA\nin 6 Nx=1 units} -480 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -400 100 0 0 {name=QPp[11:0] model=npn13G2 spiceprefix=X Nx=1}
+T {interstage pair, 6 mA in\n12 Nx=1 units, area\nagainst self-heating} -480 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -400 0 0 0 {name=QCp model=npn13G2 spiceprefix=X Nx=6}
-T {cascode, pair\nVce 0.85 V} -490 -30 0 0 0.2 0.2 {}
+T {cascode, pair\nVce 0.7 V} -490 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -380 -100 0 0 {name=RLp w=8.000u l=1.015u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {0.25 V per side, low-ohmic\nload, 8 um for density} -600 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -400 200 0 0 {name=QSTp[5:0] model=npn13G2 spiceprefix=X Nx=1}
 T {pair tail, 6 mA from\nvbn, 6 Nx=1 units} -480 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -380 300 0 0 {name=RSTp w=8.000u l=1.271u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {50 ohm, 0.3 V at 6 mA,\n8 um for density} -480 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -320 100 0 0 {name=CKp model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -320 100 0 0 {name=CKp model=cparasitic C=4f spiceprefix=X}
 T {cascode emitter\nwiring} -310 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -300 190 0 0 {name=CEp model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -300 190 0 0 {name=CEp model=cparasitic C=5f spiceprefix=X}
 T {pair emitter\nwiring} -290 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -300 -20 0 0 {name=CWp model=cparasitic C=5f spiceprefix=X}
 T {s2 wiring} -290 -20 0 0 0.2 0.2 {}
@@ -84,7 +84,10 @@ N -380 130 -380 150 {}
 N -380 150 -380 170 {}
 N -380 150 -300 150 {lab=e2p}
 C {lab_wire.sym} -340 150 0 0 {name=l8 sig_type=std_logic lab=e2p}
-N -300 150 -30 150 {}
+N -300 150 -60 150 {}
+N -60 150 -30 150 {}
+N -60 150 -60 230 {}
+N -60 230 -30 230 {}
 N -300 150 -300 160 {}
 N -380 230 -380 270 {lab=eSTp}
 C {lab_wire.sym} -380 250 0 0 {name=l9 sig_type=std_logic lab=eSTp}
@@ -105,14 +108,14 @@ C {sg13g2_pr/npn13G2.sym} 700 -100 0 1 {name=QEFn[3:0] model=npn13G2 spiceprefix
 C {sg13g2_pr/rppd.sym} 680 0 0 1 {name=RCn w=5.000u l=4.062u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 700 200 0 1 {name=QSEFn[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 680 300 0 1 {name=RSEFn w=5.000u l=1.175u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 500 170 0 1 {name=CBn model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 400 100 0 1 {name=QPn[5:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/cap_cpara.sym} 500 170 0 1 {name=CBn model=cparasitic C=7f spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 400 100 0 1 {name=QPn[11:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 1 {name=QCn model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/rppd.sym} 380 -100 0 1 {name=RLn w=8.000u l=1.015u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 400 200 0 1 {name=QSTn[5:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 380 300 0 1 {name=RSTn w=8.000u l=1.271u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 320 100 0 1 {name=CKn model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 300 190 0 1 {name=CEn model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 100 0 1 {name=CKn model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 190 0 1 {name=CEn model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 300 -20 0 1 {name=CWn model=cparasitic C=5f spiceprefix=X}
 N 900 -100 870 -100 {}
 N 810 -100 720 -100 {lab=befn}
@@ -148,7 +151,10 @@ N 380 130 380 150 {}
 N 380 150 380 170 {}
 N 380 150 300 150 {lab=e2n}
 C {lab_wire.sym} 340 150 0 0 {name=l26 sig_type=std_logic lab=e2n}
-N 300 150 30 150 {}
+N 300 150 60 150 {}
+N 60 150 30 150 {}
+N 60 150 60 230 {}
+N 60 230 30 230 {}
 N 300 150 300 160 {}
 N 380 230 380 270 {lab=eSTn}
 C {lab_wire.sym} 380 250 0 0 {name=l27 sig_type=std_logic lab=eSTn}
@@ -164,8 +170,10 @@ C {lab_pin.sym} 300 10 0 1 {name=l35 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 300 220 0 1 {name=l36 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 420 200 0 1 {name=l37 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 380 200 0 1 {name=l38 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 0 150 1 0 {name=RE w=8.000u l=0.500u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {sets +5 dB with the HBT\nemitter resistance} -60 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 150 1 0 {name=RE w=8.000u l=0.646u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {sets +5 dB with the HBT emitter\nresistance, 12 units hold the\nthermal share near 1 %} -60 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 230 1 0 {name=CRE model=cap_cmim w=5.000u l=5.000u m=1 spiceprefix=X}
+T {RC degeneration,\nzero near 50 GHz} -60 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -350 0 0 {name=RCE w=12.000u l=0.885u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {drops 0.2 V so EF2 stays\nunder 1.5 V in limiting} 20 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=CCE model=cap_cmim w=25.820u l=25.820u m=1 spiceprefix=X}
