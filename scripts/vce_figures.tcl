@@ -9,6 +9,15 @@ source [file join [file dirname [info script]] lib rawfile.tcl]
 # Kit model names in lower case, as ngspice reads them
 set hbt_models {npn13g2 npn13g2_5t}
 
+# An HBT counts as off with its base held at its emitter within this many
+# volts of Vbe. An open base would float up towards conduction instead.
+set held_vbe_v 0.1
+
+# A pattern levelled on its settled bits overshoots at its edges, so the
+# pads' peak-to-peak swing may run a few percent above the level set.
+set pads_below 0.01
+set pads_above 0.05
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
@@ -35,46 +44,117 @@ proc node_vector {node} {
     return "v($node)"
 }
 
+proc node_trace {plot node raw what} {
+    if {$node eq "0"} {
+        return [lrepeat [llength [dict get $plot time]] 0.0]
+    }
+    if {![dict exists $plot [node_vector $node]]} {
+        error "$raw has no voltage of node $node, $what"
+    }
+    return [dict get $plot [node_vector $node]]
+}
+
+# ------------------------------------------------------------------------------
+# Power-down
+# ------------------------------------------------------------------------------
+
+# One flag per time point, 1 where the enable node is below half its
+# highest value in the run.
+proc powerdown_flags {plot node raw} {
+    set trace [node_trace $plot $node $raw "the enable"]
+    set half [expr {[tcl::mathfunc::max {*}$trace] / 2.0}]
+    return [lmap value $trace {expr {$value < $half}}]
+}
+
 # ------------------------------------------------------------------------------
 # Collector-emitter voltage
 # ------------------------------------------------------------------------------
 
-# Largest v(c) - v(e) over time, as {device volts seconds}. The first of
-# equal values is kept.
-proc largest_vce {devices plot raw} {
+# Largest v(c) - v(e) over time, as {device volts seconds}. With power-down
+# flags, points where an HBT is off with its base held at its emitter are
+# left out and judged by their collector-base voltage instead, returned
+# second as {device volts seconds}, or {} where there are none. The first
+# of equal values is kept.
+proc largest_vce {devices plot raw {powerdown {}}} {
+    global held_vbe_v
     set times [dict get $plot time]
+    if {$powerdown eq {}} {
+        set powerdown [lrepeat [llength $times] 0]
+    }
     set worst {}
+    set worst_off {}
     foreach device $devices {
         lassign $device path collector base emitter
-        foreach role {collector emitter} node [list $collector $emitter] {
-            if {$node eq "0"} {
-                set trace($role) [lrepeat [llength $times] 0.0]
-            } elseif {[dict exists $plot [node_vector $node]]} {
-                set trace($role) [dict get $plot [node_vector $node]]
-            } else {
-                error "$raw has no voltage of node $node, the $role of HBT $path"
-            }
+        foreach role {collector base emitter} node [list $collector $base $emitter] {
+            set trace($role) [node_trace $plot $node $raw "the $role of HBT $path"]
         }
-        foreach time $times vc $trace(collector) ve $trace(emitter) {
+        foreach time $times vc $trace(collector) vb $trace(base) ve $trace(emitter) down $powerdown {
+            if {$down && abs($vb - $ve) <= $held_vbe_v} {
+                set vcb [expr {$vc - $vb}]
+                if {$worst_off eq {} || $vcb > [lindex $worst_off 1]} {
+                    set worst_off [list $path $vcb $time]
+                }
+                continue
+            }
             set vce [expr {$vc - $ve}]
             if {$worst eq {} || $vce > [lindex $worst 1]} {
                 set worst [list $path $vce $time]
             }
         }
     }
-    return $worst
+    if {$worst eq {}} {
+        error "every HBT is off in power-down throughout $raw, so no Vce is judged"
+    }
+    return [list $worst $worst_off]
+}
+
+# ------------------------------------------------------------------------------
+# Drive
+# ------------------------------------------------------------------------------
+
+# Peak-to-peak of v(inp) - v(inn), which must sit at the target.
+proc pads_vppd {plot raw target} {
+    global pads_below pads_above
+    set swing [lmap p [node_trace $plot inp $raw "the positive pad"] n [node_trace $plot inn $raw "the negative pad"] {
+        expr {$p - $n}
+    }]
+    set vppd [expr {[tcl::mathfunc::max {*}$swing] - [tcl::mathfunc::min {*}$swing]}]
+    if {$vppd < $target * (1 - $pads_below) || $vppd > $target * (1 + $pads_above)} {
+        error [format "the pads see %.4g Vppd, not the %.4g Vppd of full swing" $vppd $target]
+    }
+    return $vppd
 }
 
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
+# vce_figures.tcl [-raw FILE] [-pads VPPD] [-enable NODE] [FOLDER]
+proc parse_options {arguments} {
+    set options [dict create -raw fullswing.raw -pads {} -enable {}]
+    while {[string match -* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option value]
+        if {![dict exists $options $option]} {
+            error "unknown option $option"
+        }
+        if {$value eq ""} {
+            error "$option needs a value"
+        }
+        dict set options $option $value
+    }
+    if {[dict get $options -pads] ne ""} {
+        dict set options -pads [figures::number [dict get $options -pads] "-pads"]
+    }
+    return [list $options $arguments]
+}
+
 if {[info script] eq $::argv0} {
     figures::main [info script] {
-        set folder [figures::run_folder $argv]
+        lassign [parse_options $argv] options arguments
+        set folder [figures::run_folder $arguments]
         set deck [figures::input_file $folder run.sp]
         figures::input_file $folder cells.spice
-        set raw [figures::input_file $folder fullswing.raw]
+        set raw [figures::input_file $folder [dict get $options -raw]]
 
         set devices [hbt_devices $deck [pwd]]
         set wanted {}
@@ -83,10 +163,37 @@ if {[info script] eq $::argv0} {
                 lappend wanted [node_vector $node]
             }
         }
+        if {[dict get $options -pads] ne ""} {
+            lappend wanted [node_vector inp] [node_vector inn]
+        }
+        if {[dict get $options -enable] ne ""} {
+            lappend wanted [node_vector [dict get $options -enable]]
+        }
         set plot [rawfile::read_plot $raw "Transient Analysis" $wanted]
-        lassign [largest_vce $devices $plot $raw] path vce time
 
-        figures::print [list vce_max_v $vce]
+        set figures {}
+        if {[dict get $options -pads] ne ""} {
+            lappend figures pads_vppd [pads_vppd $plot $raw [dict get $options -pads]]
+        }
+        set powerdown {}
+        if {[dict get $options -enable] ne ""} {
+            set powerdown [powerdown_flags $plot [dict get $options -enable] $raw]
+        }
+        lassign [largest_vce $devices $plot $raw $powerdown] worst worst_off
+        lassign $worst path vce time
+        lappend figures vce_max_v $vce
+        if {[dict get $options -enable] ne ""} {
+            if {$worst_off eq {}} {
+                error "no HBT is off with its base at its emitter while [dict get $options -enable] is low"
+            }
+            lappend figures vcb_off_max_v [lindex $worst_off 1]
+        }
+
+        figures::print $figures
         puts [format "worst HBT: %s at %.4f V, %.4g ns, of %d HBTs" $path $vce [expr {$time * 1e9}] [llength $devices]]
+        if {$worst_off ne {}} {
+            lassign $worst_off path vcb time
+            puts [format "worst HBT off in power-down: %s at %.4f V collector to base, %.4g ns" $path $vcb [expr {$time * 1e9}]]
+        }
     }
 }

@@ -15,9 +15,9 @@ source [file join [file dirname [file normalize [info script]]] .. scripts lib r
 
 # A run folder as the fullswing bench leaves it, from the kit-free deck with
 # each {old new} edit applied to the deck and cells.
-proc run_folder {name {edits {}}} {
+proc run_folder {name {edits {}} {case vce_two_level.sp}} {
     set folder [testing::folder $name]
-    set deck [testing::read [testing::case_file vce_two_level.sp]]
+    set deck [testing::read [testing::case_file $case]]
     set cells [testing::read [testing::case_file vce_cells.spice]]
     foreach {old new} $edits {
         set deck [string map [list $old $new] $deck]
@@ -29,12 +29,20 @@ proc run_folder {name {edits {}}} {
     return $folder
 }
 
-proc vce_figures {folder} {
-    lassign [testing::run_script vce_figures.tcl [list $folder]] status output message
+proc powerdown_folder {name {edits {}}} {
+    return [run_folder $name $edits vce_powerdown.sp]
+}
+
+# Figures, with the worst HBT line as worst and the worst one held off in
+# power-down as worst_off.
+proc vce_figures {folder {options {}}} {
+    lassign [testing::run_script vce_figures.tcl [list {*}$options $folder]] status output message
     if {$status != 0} {
         return [list status $status message $message]
     }
-    return [dict merge [testing::figures $output] [list worst [lindex [regexp -inline -line {^worst HBT: .*$} $output] 0]]]
+    return [dict merge [testing::figures $output] \
+        [list worst [lindex [regexp -inline -line {^worst HBT: .*$} $output] 0]] \
+        [list worst_off [lindex [regexp -inline -line {^worst HBT off in power-down: .*$} $output] 0]]]
 }
 
 proc edit_file {path old new} {
@@ -66,35 +74,122 @@ test vce-1.3 {inner nodes and ports of the second leg} -body {
     list [testing::misses $figures {vce_max_v 2.5 1e-6}] [dict get $figures worst]
 } -result {{} {worst HBT: xdut.xb.xq1 at 2.5000 V, 1 ns, of 3 HBTs}}
 
+test vce-1.4 {binary raw file} -body {
+    set figures [vce_figures [run_folder binary {"filetype=ascii" "filetype=binary"}]]
+    list [testing::misses $figures {vce_max_v 1.4 1e-6}] [dict get $figures worst]
+} -result {{} {worst HBT: xqtop at 1.4000 V, 1 ns, of 3 HBTs}}
+
+# ------------------------------------------------------------------------------
+# Drive at the pads
+# ------------------------------------------------------------------------------
+
+test vce-2.1 {pads at full swing} -body {
+    set figures [vce_figures [run_folder pads] {-pads 0.5}]
+    testing::misses $figures {pads_vppd 0.5 1e-6 vce_max_v 1.4 1e-6}
+} -result ""
+
+# The window runs from 1 % below to 5 % above the target, for the overshoot
+# of a pattern levelled on its settled bits.
+test vce-2.2 {pads 2 % above and below the target} -body {
+    set folder [run_folder pads_window]
+    list [dict exists [vce_figures $folder {-pads 0.49}] vce_max_v] \
+         [testing::refusal vce_figures.tcl [list -pads 0.51 $folder] {pads see 0.5 Vppd}]
+} -result {1 refused}
+
+test vce-2.3 {pads at half and twice the target} -body {
+    set folder [run_folder pads_factor]
+    list [testing::refusal vce_figures.tcl [list -pads 1.0 $folder] {pads see 0.5 Vppd, not the 1 Vppd}] \
+         [testing::refusal vce_figures.tcl [list -pads 0.25 $folder] {pads see 0.5 Vppd, not the 0.25 Vppd}]
+} -result {refused refused}
+
+test vce-2.4 {pad missing from the raw file} -body {
+    set folder [run_folder pads_missing]
+    edit_file [file join $folder fullswing.raw] "v(inn)" "v(other)"
+    testing::refusal vce_figures.tcl [list -pads 0.5 $folder] {no voltage of node inn}
+} -result refused
+
+test vce-2.5 {target that is not a number} -body {
+    testing::refusal vce_figures.tcl [list -pads 0.5x [run_folder pads_garbled]] {'0.5x' is not a number}
+} -result refused
+
+# ------------------------------------------------------------------------------
+# Power-down
+# ------------------------------------------------------------------------------
+
+test vce-3.1 {held HBTs judged on collector to base while en is low} -body {
+    set figures [vce_figures [powerdown_folder held] {-raw startup.raw -enable en}]
+    list [testing::misses $figures {vce_max_v 1.45 1e-6 vcb_off_max_v 2.5 1e-6}] \
+         [dict get $figures worst] [dict get $figures worst_off]
+} -result {{} {worst HBT: xqopen at 1.4500 V, 0 ns, of 3 HBTs} {worst HBT off in power-down: xqheld at 2.5000 V collector to base, 0 ns}}
+
+test vce-3.2 {worse held HBT second} -body {
+    set figures [vce_figures [powerdown_folder held_second {"0 2.5 0.9n 2.5" "0 1.9 0.9n 1.9"}] {-raw startup.raw -enable en}]
+    list [testing::misses $figures {vce_max_v 1.45 1e-6 vcb_off_max_v 1.95 1e-6}] [dict get $figures worst_off]
+} -result {{} {worst HBT off in power-down: xqnear at 1.9500 V collector to base, 0 ns}}
+
+test vce-3.3 {without an enable every HBT counts} -body {
+    set figures [vce_figures [powerdown_folder no_enable] {-raw startup.raw}]
+    list [testing::misses $figures {vce_max_v 2.5 1e-6}] [dict exists $figures vcb_off_max_v] [dict get $figures worst]
+} -result {{} 0 {worst HBT: xqheld at 2.5000 V, 0 ns, of 3 HBTs}}
+
+# A base 0.15 V above its emitter is not held, so xqnear keeps its 2.0 V
+# collector to emitter in power-down.
+test vce-3.4 {base not held at its emitter} -body {
+    set figures [vce_figures [powerdown_folder loose {"vnear near 0 dc 0.05" "vnear near 0 dc 0.15"}] {-raw startup.raw -enable en}]
+    list [testing::misses $figures {vce_max_v 2.0 1e-6 vcb_off_max_v 2.5 1e-6}] [dict get $figures worst]
+} -result {{} {worst HBT: xqnear at 2.0000 V, 0 ns, of 3 HBTs}}
+
+# Once en is high the held HBTs count on Vce: 3.0 V on xqheld at 1.5 ns
+test vce-3.5 {held HBT after en rises} -body {
+    set figures [vce_figures [powerdown_folder enabled {"1n 1.2 2n 1.2)\nvmid" "1n 1.2 1.5n 3.0 2n 1.2)\nvmid"}] {-raw startup.raw -enable en}]
+    list [testing::misses $figures {vce_max_v 3.0 1e-6 vcb_off_max_v 2.5 1e-6}] [dict get $figures worst]
+} -result {{} {worst HBT: xqheld at 3.0000 V, 1.5 ns, of 3 HBTs}}
+
+test vce-3.6 {enable that never falls} -body {
+    testing::refusal vce_figures.tcl [list -raw startup.raw -enable rail [powerdown_folder always_on]] {no HBT is off with its base at its emitter}
+} -result refused
+
+test vce-3.7 {enable missing from the raw file} -body {
+    set folder [powerdown_folder no_en]
+    edit_file [file join $folder startup.raw] "v(en)" "v(other)"
+    testing::refusal vce_figures.tcl [list -raw startup.raw -enable en $folder] {no voltage of node en}
+} -result refused
+
+test vce-3.8 {unknown option and option without a value} -body {
+    set folder [powerdown_folder options]
+    list [testing::refusal vce_figures.tcl [list -enabled en $folder] {unknown option -enabled}] \
+         [testing::refusal vce_figures.tcl [list -raw] {-raw needs a value}]
+} -result {refused refused}
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
 
-test vce-2.1 {node missing from the raw file} -body {
+test vce-4.1 {node missing from the raw file} -body {
     set folder [run_folder missing_node]
     edit_file [file join $folder fullswing.raw] "v(xdut.xa.tail)" "v(xdut.xa.other)"
     testing::refusal vce_figures.tcl [list $folder] {no voltage of node xdut.xa.tail, the emitter of HBT xdut.xa.xq1}
 } -result refused
 
-test vce-2.2 {missing raw file} -body {
+test vce-4.2 {missing raw file} -body {
     set folder [run_folder no_raw]
     file delete [file join $folder fullswing.raw]
     testing::refusal vce_figures.tcl [list $folder] {fullswing.raw is missing}
 } -result refused
 
-test vce-2.3 {missing cells file} -body {
+test vce-4.3 {missing cells file} -body {
     set folder [run_folder no_cells]
     file delete [file join $folder cells.spice]
     testing::refusal vce_figures.tcl [list $folder] {cells.spice is missing}
 } -result refused
 
-test vce-2.4 {missing deck} -body {
+test vce-4.4 {missing deck} -body {
     set folder [run_folder no_deck]
     file delete [file join $folder run.sp]
     testing::refusal vce_figures.tcl [list $folder] {run.sp is missing}
 } -result refused
 
-test vce-2.5 {raw file cut short} -body {
+test vce-4.5 {raw file cut short} -body {
     set folder [run_folder cut]
     set path [file join $folder fullswing.raw]
     set lines [split [testing::read $path] \n]
@@ -102,7 +197,7 @@ test vce-2.5 {raw file cut short} -body {
     testing::refusal vce_figures.tcl [list $folder] {ends at point}
 } -result refused
 
-test vce-2.6 {garbled value in the raw file} -body {
+test vce-4.6 {garbled value in the raw file} -body {
     set folder [run_folder garbled]
     set path [file join $folder fullswing.raw]
     set lines [split [testing::read $path] \n]
@@ -112,7 +207,7 @@ test vce-2.6 {garbled value in the raw file} -body {
     testing::refusal vce_figures.tcl [list $folder] {not a number}
 } -result refused
 
-test vce-2.7 {two transient plots} -body {
+test vce-4.7 {two transient plots} -body {
     set folder [run_folder twice]
     set path [file join $folder fullswing.raw]
     set text [testing::read $path]
@@ -120,7 +215,32 @@ test vce-2.7 {two transient plots} -body {
     testing::refusal vce_figures.tcl [list $folder] {more than one plot}
 } -result refused
 
-test vce-2.8 {deck without HBTs} -body {
+test vce-4.8 {binary raw file cut short} -body {
+    set folder [run_folder binary_cut {"filetype=ascii" "filetype=binary"}]
+    set path [file join $folder fullswing.raw]
+    file stat $path status
+    set channel [open $path r+]
+    chan truncate $channel [expr {$status(size) - 100}]
+    close $channel
+    testing::refusal vce_figures.tcl [list $folder] {ends at point}
+} -result refused
+
+# Every value of point 40 is written over with a quiet NaN.
+test vce-4.9 {not a number in a binary raw file} -body {
+    set folder [run_folder binary_nan {"filetype=ascii" "filetype=binary"}]
+    set path [file join $folder fullswing.raw]
+    set channel [open $path r+]
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    regexp {No. Variables: (\d+)} $text -> variables
+    set start [expr {[string first "Binary:\n" $text] + 8}]
+    seek $channel [expr {$start + 40 * $variables * 8}]
+    puts -nonewline $channel [string repeat [binary format m 0x7ff8000000000000] $variables]
+    close $channel
+    testing::refusal vce_figures.tcl [list $folder] {point 40 of .* not a number}
+} -result refused
+
+test vce-4.10 {deck without HBTs} -body {
     set folder [run_folder none]
     foreach name {run.sp cells.spice} {
         set path [file join $folder $name]
@@ -129,7 +249,7 @@ test vce-2.8 {deck without HBTs} -body {
     testing::refusal vce_figures.tcl [list $folder] {instantiates no}
 } -result refused
 
-test vce-2.9 {instance with the wrong number of nodes} -body {
+test vce-4.11 {instance with the wrong number of nodes} -body {
     set folder [run_folder nodes]
     edit_file [file join $folder cells.spice] "Xb inner vb vlo leg" "Xb inner vb leg"
     testing::refusal vce_figures.tcl [list $folder] {xdut.xb connects 2 nodes to leg, which has 3 ports}
@@ -148,7 +268,7 @@ proc parse_case {name text} {
     netlist::parse [netlist::cards [file join $folder top.sp] $folder]
 }
 
-test vce-3.1 {includes from the deck folder and the root, libraries and control blocks left out} -body {
+test vce-5.1 {includes from the deck folder and the root, libraries and control blocks left out} -body {
     set design [parse_case includes {
         top.sp "title\n.include 'sub/Cells.spice'\n.lib /nowhere/models.lib hbt\n.control\nxbad a b c\n.endc\nX1 a b 0 cell\n.end\nxafter a b c cell\n"
         sub/Cells.spice ".include more.spice\n.subckt cell c b e\n* comment\nxq c b\n+ e 0 npn13G2 nx = { 2 * 4 } ; note\n.ends\n"
@@ -157,21 +277,21 @@ test vce-3.1 {includes from the deck folder and the root, libraries and control 
     netlist::instances_of $design {npn13g2}
 } -result {{x1.xq {a b 0 0}}}
 
-test vce-3.2 {global nodes, gnd and the first of two definitions} -body {
+test vce-5.2 {global nodes, gnd and the first of two definitions} -body {
     set design [parse_case globals {
         top.sp "title\n.global vsup\n.subckt inner c e\nxq vsup c e gnd npn13g2\nxr c mid x gnd npn13g2\n.ends\n.subckt inner a b\n.ends\nxa n1 n2 inner\n"
     }]
     netlist::instances_of $design {npn13g2}
 } -result {{xa.xq {vsup n1 n2 0}} {xa.xr {n1 xa.mid xa.x 0}}}
 
-test vce-3.3 {subcircuit defined inside another} -body {
+test vce-5.3 {subcircuit defined inside another} -body {
     catch {parse_case nested {
         top.sp "title\n.subckt outer a\n.subckt inner b\n.ends\n.ends\n"
     }} message
     set message
 } -result {subcircuit inner is defined inside outer}
 
-test vce-3.4 {include that is not there} -body {
+test vce-5.4 {include that is not there} -body {
     catch {parse_case absent {
         top.sp "title\n.include nowhere.spice\n"
     }} message

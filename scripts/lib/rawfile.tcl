@@ -6,10 +6,11 @@ namespace eval rawfile {}
 
 # Reads the one plot whose name starts with plot_name and returns a dict of
 # variable name (lower case) to its values, for the scale and the names in
-# wanted. The file is read line by line, because a raw file of every node
-# of a transient can be large.
+# wanted. ASCII values are read line by line, because a raw file of every
+# node of a transient can be large. Binary values are read a point at a time.
 proc rawfile::read_plot {path plot_name wanted} {
     set channel [open $path r]
+    fconfigure $channel -translation binary
     try {
         return [read_channel $channel $path $plot_name $wanted]
     } finally {
@@ -67,13 +68,15 @@ proc rawfile::read_channel {channel path plot_name wanted} {
             }
             lappend names [string tolower $name]
         }
-        if {[string trim [next_line $channel $path line]] ne "Values:"} {
-            error "$path line $line: expected 'Values:'"
+        set format [string trim [next_line $channel $path line]]
+        if {$format ni {Values: Binary:}} {
+            error "$path line $line: expected 'Values:' or 'Binary:'"
         }
 
         # Values, kept only for the plot asked for
         set take [string match "$plot_name*" $plot]
-        if {$take && [string first complex [dict get $header Flags]] >= 0} {
+        set complex [expr {[string first complex [dict get $header Flags]] >= 0}]
+        if {$take && $complex} {
             error "$path: plot $plot is complex"
         }
         if {$take && [llength $found] > 0} {
@@ -85,6 +88,13 @@ proc rawfile::read_channel {channel path plot_name wanted} {
         set keep {}
         foreach name $names {
             lappend keep [expr {$take && ($name in $wanted || $name eq [lindex $names 0])}]
+        }
+        if {$format eq "Binary:"} {
+            set columns [read_binary $channel $path $plot $names $keep $points [expr {$complex ? 2 : 1}]]
+            if {$take} {
+                set found $columns
+            }
+            continue
         }
         set columns [dict create]
         for {set point 0} {$point < $points} {incr point} {
@@ -114,4 +124,31 @@ proc rawfile::read_channel {channel path plot_name wanted} {
         error "$path holds no plot named $plot_name"
     }
     return $found
+}
+
+# Binary values follow their header as native doubles, point by point, each
+# point holding every variable (two doubles each in a complex plot).
+proc rawfile::read_binary {channel path plot names keep points width} {
+    set variables [llength $names]
+    set bytes [expr {$variables * $width * 8}]
+    set indices [lsearch -all -exact $keep 1]
+    set columns [dict create]
+    for {set point 0} {$point < $points} {incr point} {
+        set data [read $channel $bytes]
+        if {[string length $data] < $bytes} {
+            error "$path: plot $plot ends at point $point of $points"
+        }
+        if {[llength $indices] == 0} {
+            continue
+        }
+        binary scan $data d[expr {$variables * $width}] values
+        foreach index $indices {
+            set value [lindex $values $index]
+            if {![figures::is_number $value]} {
+                error "$path: point $point of [lindex $names $index] is '$value', not a number"
+            }
+            dict lappend columns [lindex $names $index] $value
+        }
+    }
+    return $columns
 }
