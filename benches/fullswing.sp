@@ -7,9 +7,11 @@
 .include spice/dhowdriver.spice
 .include benches/lib/fixture.spice
 
-* 0.5 Vppd at the pads needs 0.25 V of EMF amplitude per side
+* The EMF amplitude per side is set in the control block so that the pads see
+* 0.5 Vppd, because the rsil termination moves with corner and temperature.
 .param ain   = 0.25
 .param ftone = 2e9
+.csparam tone_hz = {ftone}
 
 vcc   vcc      0 {vdd}
 vcore vdd_core 0 {vdd_core}
@@ -27,8 +29,8 @@ vc0   code0 0 0
 vcclk cmp_clk 0 0
 vdrst det_rst 0 0
 
-vsp emfp 0 dc {vdd} sin({vdd} {ain} {ftone} 0 0 0)
-vsn emfn 0 dc {vdd} sin({vdd} {ain} {ftone} 0 0 180)
+vsp emfp 0 dc {vdd} ac 1     sin({vdd} {ain} {ftone} 0 0 0)
+vsn emfn 0 dc {vdd} ac 1 180 sin({vdd} {ain} {ftone} 0 0 180)
 xsp emfp bp source_side
 xsn emfn bn source_side
 xbp bp inp 0 bump_pad
@@ -48,8 +50,18 @@ xmn  mn vcc modulator
 
 .control
 set num_threads=1
-set filetype=ascii
+set filetype=binary
 option numdgt=8
+
+* drive level from the pads' response at the tone
+ac lin 1 $&tone_hz $&tone_hz
+let pads_per_emf = abs(v(inp) - v(inn))
+let ain_level = 0.5 / 2 / pads_per_emf
+echo pads_per_emf = $&pads_per_emf
+echo ain_level = $&ain_level
+alterparam ain = $&ain_level
+reset
+
 tran 1p 3n 1n 1p
 let vd = v(outp) - v(outn)
 let vi = v(inp) - v(inn)
