@@ -12,8 +12,8 @@ CONFIG    := signoff/dhowdriver.toml
 CELLS     := input_stage interstage output_stage bias level_up det_switch \
              peak_detector threshold_ladder comparator
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
-BENCHES   := sparam thd fullswing power prbs startup testmode testmode_probe model \
-             seq_bench seq_flow
+BENCHES   := sparam thd fullswing fullswing_prbs power prbs startup testmode \
+             testmode_probe model seq_bench seq_flow
 
 .PHONY: all build netlist table check clean
 
