@@ -61,6 +61,7 @@ xwcmp  cmp 0 cparasitic C=10f
 
 .control
 set num_threads=1
+set filetype=binary
 
 * ------------------------------------------------------------------------------
 * Operating point with every source at its final value
@@ -76,6 +77,7 @@ set op_vcc_ma = $&op_vcc_ma
 * ------------------------------------------------------------------------------
 
 tran 0.5n 1000n
+write startup.raw
 
 * supply current, and each bias branch as the voltage across its own resistor
 let b0 = i(vam)
