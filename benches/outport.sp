@@ -49,12 +49,17 @@ xb2 p2 outn 0 bump_pad
 .control
 set num_threads=1
 option numdgt=8
-sp dec 40 0.1e9 14e9 0
+
+* A linear grid holds both band edges, where one by decades ends short of
+* 14 GHz. The value at 14 GHz is printed, so a grid that misses it fails.
+sp lin 140 0.1e9 14e9 0
 let sdd22 = (S_1_1 - S_1_2 - S_2_1 + S_2_2) / 2
 let sdd22_db = db(sdd22)
 meas sp sdd22_max_db max sdd22_db from=0.1e9 to=14e9
 meas sp sdd22_worst_hz max_at sdd22_db from=0.1e9 to=14e9
+meas sp sdd22_14g_db find sdd22_db at=14e9
 let worst_ghz = sdd22_worst_hz / 1e9
-print worst_ghz
+let last_ghz = frequency[length(frequency) - 1] / 1e9
+print worst_ghz last_ghz sdd22_14g_db
 .endc
 .end
