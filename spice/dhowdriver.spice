@@ -31,6 +31,15 @@ xout   vcc gnd s2p s2n outp outn ltp ltn vbn vbt vcas3 output_stage
 xcoilp ltp vcc gnd peaking_coil
 xcoiln ltn vcc gnd peaking_coil
 
+* supply decoupling
+* 105 pF of MIM (seven 100 um squares) in series with 1.25 ohm of rsil, the
+* characteristic impedance of that capacitance with the 160 pH loop of the vcc
+* and gnd bumps. The die's supply then stays below 1.9 ohm. Without the
+* resistor the loop rings near 1.3 GHz at 11 ohm, and without decoupling it
+* reaches 7 ohm near 20 GHz against the block's own capacitance.
+xdecap  vcc decap cap_cmim w=100u l=100u m=7
+xrdecap decap gnd gnd rsil w=10u l=0.5u m=1 b=0
+
 * test detector
 xdet vcc vdd_core gnd outp outn vbd test_hb code4 code3 code2 code1 code0 cmp_clk det_rst cmp
 + detector
