@@ -8,9 +8,10 @@ source [file join [file dirname [info script]] lib complex.tcl]
 set reference_hz       1e9
 set match_band_hz      {0.1e9 14e9}
 set stability_band_hz  {0.1e9 100e9}
-set stability_networks {stab1 stab2 stab3 stab4 stab5 load}
+set match_networks     {load_match port_match}
+set stability_networks {stab1 stab2 stab3 stab4 stab5 load supply}
 
-# Grid ends may sit a rounding step inside a band edge.
+# Grid points may sit a rounding step off a band edge.
 set grid_tolerance 1e-6
 
 # ------------------------------------------------------------------------------
@@ -67,6 +68,25 @@ proc check_band {network name low high} {
     if {[lindex $frequencies 0] > $low * (1 + $grid_tolerance) || [lindex $frequencies end] < $high * (1 - $grid_tolerance)} {
         error [format "sparam_%s.dat runs from %g to %g Hz and does not cover %g to %g Hz" \
             $name [lindex $frequencies 0] [lindex $frequencies end] $low $high]
+    }
+}
+
+# The return-loss band is judged on simulated points only, so its grid must
+# hold both edges.
+proc check_edges {network name low high} {
+    global grid_tolerance
+    check_band $network $name $low $high
+    foreach edge [list $low $high] {
+        set found 0
+        foreach frequency [dict get $network frequencies] {
+            if {abs($frequency - $edge) <= $edge * $grid_tolerance} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error [format "sparam_%s.dat has no point at %g GHz" $name [expr {$edge / 1e9}]]
+        }
     }
 }
 
@@ -149,23 +169,24 @@ proc gain_figures {network} {
 # Return loss
 # ------------------------------------------------------------------------------
 
-# Largest |Sdd_ii| in dB over the band, band edges interpolated.
+# Largest |Sdd_ii| in dB over the points of the band, edges included.
 proc largest_reflection_db {network index band} {
+    global grid_tolerance
     lassign $band low high
-    set frequencies [dict get $network frequencies]
-    set levels [lmap value [mixed_curve $network dd $index $index] {complex::db $value}]
-    set largest [expr {max([figures::interpolate $frequencies $levels [clamp_to_grid $frequencies $low]], \
-                           [figures::interpolate $frequencies $levels [clamp_to_grid $frequencies $high]])}]
-    foreach frequency $frequencies level $levels {
-        if {$frequency >= $low && $frequency <= $high} {
-            set largest [expr {max($largest, $level)}]
+    set largest {}
+    foreach frequency [dict get $network frequencies] value [mixed_curve $network dd $index $index] {
+        if {$frequency < $low * (1 - $grid_tolerance) || $frequency > $high * (1 + $grid_tolerance)} {
+            continue
+        }
+        set level [complex::db $value]
+        if {$largest eq {} || $level > $largest} {
+            set largest $level
         }
     }
+    if {$largest eq {}} {
+        error "no point of the grid lies in the band"
+    }
     return $largest
-}
-
-proc clamp_to_grid {frequencies frequency} {
-    return [expr {min(max($frequency, [lindex $frequencies 0]), [lindex $frequencies end])}]
 }
 
 # ------------------------------------------------------------------------------
@@ -228,19 +249,19 @@ if {[info script] eq $::argv0} {
     figures::main [info script] {
         set folder [figures::run_folder $argv]
         set networks [dict create]
-        foreach name [list port {*}$stability_networks] {
+        foreach name [list {*}$match_networks {*}$stability_networks] {
             dict set networks $name [read_network $folder $name]
         }
-        foreach name {load port} {
-            check_band [dict get $networks $name] $name {*}$match_band_hz
+        foreach name $match_networks {
+            check_edges [dict get $networks $name] $name {*}$match_band_hz
         }
         foreach name $stability_networks {
             check_band [dict get $networks $name] $name {*}$stability_band_hz
         }
 
-        set load [dict get $networks load]
-        set port [dict get $networks port]
-        set figures [gain_figures $load]
+        set load [dict get $networks load_match]
+        set port [dict get $networks port_match]
+        set figures [gain_figures [dict get $networks load]]
         lappend figures sdd11_max_db [expr {max([largest_reflection_db $load 1 $match_band_hz], \
                                                 [largest_reflection_db $port 1 $match_band_hz])}]
         lappend figures sdd22_max_db [largest_reflection_db $port 2 $match_band_hz]

@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] .. scripts lib t
 source [file join [file dirname [file normalize [info script]]] .. scripts lib complex.tcl]
 source [file join [file dirname [file normalize [info script]]] .. scripts sparam_figures.tcl]
 
-set networks {load port stab1 stab2 stab3 stab4 stab5}
+set networks {load load_match port_match stab1 stab2 stab3 stab4 stab5 supply}
 
 # ------------------------------------------------------------------------------
 # Synthetic networks
@@ -201,9 +201,9 @@ test sparam-2.1 {gain, bandwidth and peaking of a known amplifier} -body {
 } -result ""
 
 # Four-port of resistors, a transconductor and output capacitors, run in
-# ngspice. Sdd21 is 7.5 with a pole at 20 GHz, Sdd11 is 0.5, Sdd22 of port
-# is 0.7 / sqrt(4.49) at 14 GHz, and the least mu is sqrt(148) / 12 at
-# 100 GHz in stab3, whose output capacitance is 20 % above that of load.
+# ngspice. Sdd21 is 7.5 with a pole at 20 GHz, Sdd11 is 0.5, Sdd22 of
+# port_match is 0.7 / sqrt(4.49) at 14 GHz, and the least mu is sqrt(148) / 12
+# at 100 GHz in stab3, whose output capacitance is 20 % above that of load.
 test sparam-2.2 {transconductor stage from ngspice} -body {
     set folder [testing::folder ngspice]
     testing::ngspice [testing::case_file sparam_gm_stage.sp] $folder
@@ -236,28 +236,42 @@ proc reflecting {sdd11 bump11 sdd22 bump22 ghz} {
     list [two_port $s11 0.01 [single_pole $ghz 4.0] $s22] [two_port 0.3 0.25 0.25 0.3]
 }
 
-test sparam-3.1 {worse input reflection in port} -body {
-    set folder [testing::folder port_worse]
-    write_network $folder load $coarse {reflecting 0.3 {7.0 0.3} 0.6 {7.0 0.6}}
-    write_network $folder port $coarse {reflecting 0.2 {7.0 0.4} 0.25 {13.5 0.35}}
-    foreach name {stab1 stab2 stab3 stab4 stab5} {
+# Return loss comes from the match networks alone, so the wide load network
+# reflects 0.9 in the band and must be ignored.
+proc write_reflecting {folder load_match port_match} {
+    global coarse
+    write_network $folder load $coarse {reflecting 0.9 {7.0 0.9} 0.9 {7.0 0.9}}
+    write_network $folder load_match $coarse [list reflecting {*}$load_match]
+    write_network $folder port_match $coarse [list reflecting {*}$port_match]
+    foreach name {stab1 stab2 stab3 stab4 stab5 supply} {
         write_network $folder $name $coarse {reflecting 0.3 {7.0 0.3} 0.3 {7.0 0.3}}
     }
+}
+
+test sparam-3.1 {worse input reflection in port_match} -body {
+    set folder [testing::folder port_worse]
+    write_reflecting $folder {0.3 {7.0 0.3} 0.6 {7.0 0.6}} {0.2 {7.0 0.4} 0.25 {13.5 0.35}}
     testing::misses [sparam_figures $folder] [list \
         sdd11_max_db [expr {20 * log10(0.4)}] 0.001 \
         sdd22_max_db [expr {20 * log10(0.35)}] 0.001]
 } -result ""
 
-test sparam-3.2 {worse input reflection in load} -body {
+test sparam-3.2 {worse input reflection in load_match} -body {
     set folder [testing::folder load_worse]
-    write_network $folder load $coarse {reflecting 0.2 {7.0 0.4} 0.6 {7.0 0.6}}
-    write_network $folder port $coarse {reflecting 0.3 {7.0 0.3} 0.25 {13.5 0.35}}
-    foreach name {stab1 stab2 stab3 stab4 stab5} {
-        write_network $folder $name $coarse {reflecting 0.3 {7.0 0.3} 0.3 {7.0 0.3}}
-    }
+    write_reflecting $folder {0.2 {7.0 0.4} 0.6 {7.0 0.6}} {0.3 {7.0 0.3} 0.25 {13.5 0.35}}
     testing::misses [sparam_figures $folder] [list \
         sdd11_max_db [expr {20 * log10(0.4)}] 0.001 \
         sdd22_max_db [expr {20 * log10(0.35)}] 0.001]
+} -result ""
+
+# Reflections that peak at the band edges, 0.45 at 14 GHz and 0.4 at 0.1 GHz,
+# and fall away at 0.5 GHz and 14.5 GHz, the next points of the grid.
+test sparam-3.3 {reflections largest at the band edges} -body {
+    set folder [testing::folder edges]
+    write_reflecting $folder {0.2 {0.1 0.4 0.4} 0.2 {14.0 0.3 0.5}} {0.2 {14.0 0.45 0.5} 0.2 {0.1 0.3 0.4}}
+    testing::misses [sparam_figures $folder] [list \
+        sdd11_max_db [expr {20 * log10(0.45)}] 0.001 \
+        sdd22_max_db [expr {20 * log10(0.3)}] 0.001]
 } -result ""
 
 # ------------------------------------------------------------------------------
@@ -318,7 +332,7 @@ test sparam-4.4 {least mu of each network} -body {
         mu_min_stab1 2.0 0.0001 mu_min_stab1_freq_ghz 71.5 0.001 \
         mu_min_stab4 1.33333 0.0001 mu_min_stab4_freq_ghz 42.0 0.001 \
         mu_min_stab2 5.0 0.0001 mu_min_stab3 5.0 0.0001 mu_min_stab5 5.0 0.0001 \
-        mu_min_load 5.0 0.0001}
+        mu_min_load 5.0 0.0001 mu_min_supply 5.0 0.0001}
 } -result ""
 
 test sparam-4.5 {least mu of each network, bumps the other way round} -body {
@@ -329,6 +343,17 @@ test sparam-4.5 {least mu of each network, bumps the other way round} -body {
         mu_min_stab1 1.33333 0.0001 mu_min_stab1_freq_ghz 71.5 0.001 \
         mu_min_stab4 2.0 0.0001 mu_min_stab4_freq_ghz 42.0 0.001}
 } -result ""
+
+# The supply network counts in mu_min like the others, here with its common
+# mode worst at 90 GHz against a milder bump in stab2.
+test sparam-4.6 {worst mu in the supply network} -body {
+    set folder [testing::folder mu_supply]
+    write_stability $folder {supply {{} {90.0 15}} stab2 {{30.0 10} {}}}
+    set figures [sparam_figures $folder]
+    list [testing::misses $figures {mu_min 1.33333 0.0001 mu_min_freq_ghz 90.0 0.001 \
+        mu_min_supply 1.33333 0.0001 mu_min_supply_freq_ghz 90.0 0.001 mu_min_stab2 2.0 0.0001}] \
+        [dict get $figures worst]
+} -result {{} {worst mu: supply cc at 90 GHz}}
 
 # ------------------------------------------------------------------------------
 # Bad input
@@ -361,8 +386,8 @@ test sparam-5.2 {missing network} -body {
 
 test sparam-5.3 {empty file} -body {
     set folder [plain_folder empty]
-    testing::write [file join $folder sparam_port.dat] ""
-    testing::refusal sparam_figures.tcl [list $folder] {sparam_port.dat is empty}
+    testing::write [file join $folder sparam_port_match.dat] ""
+    testing::refusal sparam_figures.tcl [list $folder] {sparam_port_match.dat is empty}
 } -result refused
 
 test sparam-5.4 {garbled number} -body {
@@ -395,10 +420,10 @@ test sparam-5.7 {grid short of 100 GHz} -body {
 test sparam-5.8 {grid starting above 0.1 GHz} -body {
     set folder [testing::folder late]
     foreach network $networks {
-        set frequencies [expr {$network eq "port" ? [lrange $coarse 2 end] : $coarse}]
+        set frequencies [expr {$network eq "port_match" ? [lrange $coarse 2 end] : $coarse}]
         write_network $folder $network $frequencies [list unstable {} {} [expr {$network eq "load"}]]
     }
-    testing::refusal sparam_figures.tcl [list $folder] {sparam_port.dat .*does not cover}
+    testing::refusal sparam_figures.tcl [list $folder] {sparam_port_match.dat .*does not cover}
 } -result refused
 
 test sparam-5.9 {Sdd21 that never falls 3 dB} -body {
@@ -422,6 +447,43 @@ test sparam-5.10 {frequency not rising} -body {
 
 test sparam-5.11 {no run folder given or set} -body {
     testing::refusal sparam_figures.tcl {} {no run folder} {SIGNOFF_DIR ""}
+} -result refused
+
+# Forty points a decade from 0.1 GHz end at 13.34 GHz below 14 GHz.
+proc decade_grid {first last per_decade} {
+    set frequencies {}
+    for {set k 0} {$first * 10 ** ($k / double($per_decade)) <= $last} {incr k} {
+        lappend frequencies [expr {$first * 10 ** ($k / double($per_decade))}]
+    }
+    return $frequencies
+}
+
+test sparam-5.12 {return-loss sweep that stops short of 14 GHz} -body {
+    set folder [plain_folder short_match]
+    set frequencies [decade_grid 0.1 14.0 40]
+    write_network $folder port_match $frequencies {unstable {} {} 0}
+    list [format %.2f [lindex $frequencies end]] \
+        [testing::refusal sparam_figures.tcl [list $folder] {sparam_port_match.dat runs from .* to 1\.3335\d*e\+10 Hz and does not cover}]
+} -result {13.34 refused}
+
+# Forty points a decade up to 100 GHz step over 14 GHz between 13.34 and
+# 14.13 GHz.
+test sparam-5.13 {return-loss grid without a point at 14 GHz} -body {
+    set folder [plain_folder over_match]
+    write_network $folder load_match [decade_grid 0.1 100.0 40] {unstable {} {} 0}
+    testing::refusal sparam_figures.tcl [list $folder] {sparam_load_match.dat has no point at 14 GHz}
+} -result refused
+
+test sparam-5.14 {return-loss grid without a point at 0.1 GHz} -body {
+    set folder [plain_folder low_match]
+    write_network $folder port_match [list 0.05 0.12 {*}[grid 0.5 14.0 0.5]] {unstable {} {} 0}
+    testing::refusal sparam_figures.tcl [list $folder] {sparam_port_match.dat has no point at 0.1 GHz}
+} -result refused
+
+test sparam-5.15 {missing supply network} -body {
+    set folder [plain_folder no_supply]
+    file delete [file join $folder sparam_supply.dat]
+    testing::refusal sparam_figures.tcl [list $folder] {sparam_supply.dat is missing}
 } -result refused
 
 testing::cleanup
