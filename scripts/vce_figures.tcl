@@ -9,8 +9,8 @@ source [file join [file dirname [info script]] lib rawfile.tcl]
 # Kit model names in lower case, as ngspice reads them
 set hbt_models {npn13g2 npn13g2_5t}
 
-# An HBT counts as off with its base held at its emitter within this many
-# volts of Vbe. An open base would float up towards conduction instead.
+# An HBT whose Vbe lies within 0.1 V of zero counts as off with its base held
+# at its emitter. An open base would float up towards conduction instead.
 set held_vbe_v 0.1
 
 # A pattern levelled on its settled bits overshoots at its edges, so the

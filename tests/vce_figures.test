@@ -155,7 +155,14 @@ test vce-3.7 {enable missing from the raw file} -body {
     testing::refusal vce_figures.tcl [list -raw startup.raw -enable en $folder] {no voltage of node en}
 } -result refused
 
-test vce-3.8 {unknown option and option without a value} -body {
+# An enable held at -1 V is below half its highest value throughout, and with
+# every base at its emitter no Vce is left to judge.
+test vce-3.8 {every HBT held off throughout} -body {
+    set folder [powerdown_folder all_held {"ven   en   0 pwl(0 0 1n 0 1.1n 1.2 2n 1.2)" "ven   en   0 dc -1" "vopen open 0 dc 0.5" "vopen open 0 dc 0"}]
+    testing::refusal vce_figures.tcl [list -raw startup.raw -enable en $folder] {every HBT is off in power-down throughout}
+} -result refused
+
+test vce-3.9 {unknown option and option without a value} -body {
     set folder [powerdown_folder options]
     list [testing::refusal vce_figures.tcl [list -enabled en $folder] {unknown option -enabled}] \
          [testing::refusal vce_figures.tcl [list -raw] {-raw needs a value}]
