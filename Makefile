@@ -12,10 +12,13 @@ CONFIG    := signoff/dhowdriver.toml
 CELLS     := input_stage interstage output_stage bias level_up det_switch \
              peak_detector threshold_ladder comparator
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
-BENCHES   := sparam thd fullswing fullswing_prbs power prbs startup testmode \
+BENCHES   := sparam thd fullswing fullswing_prbs lowfreq offset power prbs startup testmode \
              testmode_probe model seq_bench seq_flow
 
 .PHONY: all build netlist table check clean
+
+# all stays the default goal whatever the fragments below define first
+.DEFAULT_GOAL := all
 
 # Each fragment in mk/ adds its own targets, and its build products to BUILD.
 BUILD     := netlist

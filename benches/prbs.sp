@@ -28,8 +28,15 @@ vdrst det_rst 0 0
 * matched input pads see 0.25 Vppd.
 vmid  mid 0 0
 xprbs pat_p pat_n mid prbs7_28g
-esp emfp vcc pat_p mid 2
-esn emfn vcc pat_n mid 2
+esp emfp vcc pat_p holdp 2
+esn emfn vcc pat_n holdn 2
+
+* The operating point is taken with the source at its middle level rather
+* than at the pattern's first level, so every HBT starts near the mean
+* temperature that the pattern holds it at. The hold is released along the
+* first edge, and the first pattern period settles the rest.
+vholdp holdp mid pwl 0 -0.0625 15p 0
+vholdn holdn mid pwl 0  0.0625 15p 0
 xsp emfp bp source_side
 xsn emfn bn source_side
 xbp bp inp 0 bump_pad

@@ -82,7 +82,7 @@ if {[info script] eq $::argv0} {
         set half [expr {$interval * 1e12}]
         set title [format "PRBS7, 28 Gb/s, eye height %.2f V" $best]
         set script [string map [list @PNG@ $png @DATA@ $data @HALF@ $half @TITLE@ $title] {
-set terminal pngcairo size 640,420 font ",10"
+set terminal pngcairo noenhanced size 640,420 font ",10"
 set output "@PNG@"
 set title "@TITLE@"
 set xlabel "time from the sampling instant (ps)"

@@ -66,7 +66,7 @@ if {[info script] eq $::argv0} {
         }
 
         set script [string map [list @PNG@ $png @GAIN@ [join $gain_plots ", "] @MATCH@ [join $match_plots ", "]] {
-set terminal pngcairo size 720,640 font ",10"
+set terminal pngcairo noenhanced size 720,640 font ",10"
 set output "@PNG@"
 set multiplot layout 2,1
 set grid

@@ -49,7 +49,7 @@ if {[info script] eq $::argv0} {
         close $channel
 
         set script [string map [list @PNG@ $png @DATA@ $data] {
-set terminal pngcairo size 640,420 font ",10"
+set terminal pngcairo noenhanced size 640,420 font ",10"
 set output "@PNG@"
 set xlabel "output swing (Vppd)"
 set ylabel "THD, harmonics 2 to 6 (%)"

@@ -49,7 +49,7 @@ close $channel
 
 # code law of the specification
 set script [string map [list @DATA@ $data @PNG@ $png_file] {
-set terminal pngcairo size 640,420 font ",10"
+set terminal pngcairo noenhanced size 640,420 font ",10"
 set output "@PNG@"
 set xlabel "output swing (Vppd)"
 set ylabel "swing code"

@@ -372,8 +372,8 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 5330 -370 0 0 {name=RC
-w=4e-6
-l=1.559e-6
+w=8e-6
+l=1.193e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -929,7 +929,8 @@ T {RA: 214: 0.45 V with 2.1 mA, so the
 input pair runs at 0.75 V against
 self-heating} 5145 -750 0 0 0.2 0.2 {}
 T {RB: 24: 0.05 V more} 5145 -570 0 0 0.2 0.2 {}
-T {RC: 119: 0.25 V more} 5145 -380 0 0 0.2 0.2 {}
+T {RC: 48: 0.1 V more, as far as the
+output cascodes allow under PRBS} 5145 -380 0 0 0.2 0.2 {}
 T {RS1: 1.4k: QS1 under 1.5 V} 5185 -182 0 0 0.2 0.2 {}
 T {QS1: 1 mA of the string} 4990 -170 0 0 0.2 0.2 {}
 T {RS1E: 300, as RQ3E} 5185 38 0 0 0.2 0.2 {}

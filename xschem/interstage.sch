@@ -23,17 +23,17 @@ N 240 -380 240 -400 {}
 C {sg13g2_pr/rsil.sym} -840 -100 1 0 {name=RBp w=2.000u l=1.579u model=rsil body=gnd spiceprefix=X b=0 m=1}
 T {EF2 base damping} -880 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -700 -100 0 0 {name=QEFp[3:0] model=npn13G2 spiceprefix=X Nx=1}
-T {EF2, 4 mA in 4 separate\nNx=1 units} -660 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -680 0 0 0 {name=RCp w=5.000u l=4.062u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {absorbs 0.9 V of the sink\ndrop, 5 um for density} -880 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -700 200 0 0 {name=QSEFp[3:0] model=npn13G2 spiceprefix=X Nx=1}
-T {EF2 sink, 4 mA from vbn,\n4 Nx=1 units} -900 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -680 300 0 0 {name=RSEFp w=5.000u l=1.175u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {75 ohm, 0.3 V at 4 mA,\n5 um for density} -880 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -500 170 0 0 {name=CBp model=cparasitic C=7f spiceprefix=X}
+T {EF2, 6 mA in 4 separate Nx=1\nunits: 1.5 mA a unit, whose own\nheating offsets part of the pair's} -660 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -680 0 0 0 {name=RCp w=7.500u l=4.062u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {absorbs 0.9 V of the sink\ndrop, 7.5 um for density} -880 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -700 200 0 0 {name=QSEFp[5:0] model=npn13G2 spiceprefix=X Nx=1}
+T {EF2 sink, 6 mA from vbn,\n6 Nx=1 units} -900 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -680 300 0 0 {name=RSEFp w=7.500u l=1.175u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {50 ohm, 0.3 V at 6 mA,\n7.5 um for density} -880 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -500 170 0 0 {name=CBp model=cparasitic C=9f spiceprefix=X}
 T {b2 wiring} -560 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -400 100 0 0 {name=QPp[11:0] model=npn13G2 spiceprefix=X Nx=1}
-T {interstage pair, 6 mA in\n12 Nx=1 units, area\nagainst self-heating} -480 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -400 100 0 0 {name=QPp[17:0] model=npn13G2 spiceprefix=X Nx=1}
+T {interstage pair, 6 mA in\n18 Nx=1 units, area\nagainst self-heating} -480 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -400 0 0 0 {name=QCp model=npn13G2 spiceprefix=X Nx=6}
 T {cascode, pair\nVce 0.7 V} -490 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -380 -100 0 0 {name=RLp w=8.000u l=1.015u model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -42,9 +42,9 @@ C {sg13g2_pr/npn13G2.sym} -400 200 0 0 {name=QSTp[5:0] model=npn13G2 spiceprefix
 T {pair tail, 6 mA from\nvbn, 6 Nx=1 units} -480 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -380 300 0 0 {name=RSTp w=8.000u l=1.271u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {50 ohm, 0.3 V at 6 mA,\n8 um for density} -480 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -320 100 0 0 {name=CKp model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -320 100 0 0 {name=CKp model=cparasitic C=5f spiceprefix=X}
 T {cascode emitter\nwiring} -310 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -300 190 0 0 {name=CEp model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -300 190 0 0 {name=CEp model=cparasitic C=7f spiceprefix=X}
 T {pair emitter\nwiring} -290 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -300 -20 0 0 {name=CWp model=cparasitic C=5f spiceprefix=X}
 T {s2 wiring} -290 -20 0 0 0.2 0.2 {}
@@ -105,17 +105,17 @@ C {lab_pin.sym} -420 200 0 0 {name=l19 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -380 200 0 0 {name=l20 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 840 -100 1 1 {name=RBn w=2.000u l=1.579u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 700 -100 0 1 {name=QEFn[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 680 0 0 1 {name=RCn w=5.000u l=4.062u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 700 200 0 1 {name=QSEFn[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 680 300 0 1 {name=RSEFn w=5.000u l=1.175u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 500 170 0 1 {name=CBn model=cparasitic C=7f spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 400 100 0 1 {name=QPn[11:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 680 0 0 1 {name=RCn w=7.500u l=4.062u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 700 200 0 1 {name=QSEFn[5:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 680 300 0 1 {name=RSEFn w=7.500u l=1.175u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 500 170 0 1 {name=CBn model=cparasitic C=9f spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 400 100 0 1 {name=QPn[17:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 1 {name=QCn model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/rppd.sym} 380 -100 0 1 {name=RLn w=8.000u l=1.015u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 400 200 0 1 {name=QSTn[5:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 380 300 0 1 {name=RSTn w=8.000u l=1.271u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 320 100 0 1 {name=CKn model=cparasitic C=4f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 300 190 0 1 {name=CEn model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 100 0 1 {name=CKn model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 190 0 1 {name=CEn model=cparasitic C=7f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 300 -20 0 1 {name=CWn model=cparasitic C=5f spiceprefix=X}
 N 900 -100 870 -100 {}
 N 810 -100 720 -100 {lab=befn}
@@ -170,8 +170,8 @@ C {lab_pin.sym} 300 10 0 1 {name=l35 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 300 220 0 1 {name=l36 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 420 200 0 1 {name=l37 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 380 200 0 1 {name=l38 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 0 150 1 0 {name=RE w=8.000u l=0.646u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {sets +5 dB with the HBT emitter\nresistance, 12 units hold the\nthermal share near 1 %} -60 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 150 1 0 {name=RE w=8.000u l=0.700u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {sets +5 dB with the HBT emitter\nresistance, 18 units hold the\nthermal share near 1 %} -60 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 230 1 0 {name=CRE model=cap_cmim w=5.000u l=5.000u m=1 spiceprefix=X}
 T {RC degeneration,\nzero near 50 GHz} -60 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -350 0 0 {name=RCE w=12.000u l=0.885u model=rppd body=gnd spiceprefix=X b=0 m=1}
