@@ -274,3 +274,98 @@ The table below lists them.
        0.35 V + (n - 0.5) x 0.95 V / 31 of swing).
      - seq_bench (rows sequencer_bench and sequencer_reset) and the planted
        fault done_before_lsb
+
+3 Findings on the released revision
+===================================
+
+The released revision (d8b9fd4) was reviewed for what its rows cannot see:
+gain below 100 MHz, mismatch away from the typical corner, and the conditions
+that its benches fixed where the specification names a swing. Each row below
+was shown by the failing case given and was fixed at its cause, or stands on
+signoff/pending with its reason. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - A 0.05 Vppd step held 200 ns grew by 12.7 % after its first 0.3 ns
+       at typ (13.1 % at fast_hot), so the DC gain stood 1.10 dB above Sdd21
+       at 1 GHz. Self-heating of the gain HBTs: 6.0, 3.9 and 3.4 points from
+       the three stages. ngspice's .ac shows the opposite sign and cannot
+       judge it. The PRBS eye was taken while its midpoint still drifted
+       from the operating point at the first bit's level.
+     - serious
+     - Input pair at 9 units a side with 51 ohm of degeneration, interstage
+       pair at 18 units, cascode lines 0.2, 0.15 and 0.1 V lower, EF1 and
+       EF2 at 1 and 1.5 mA a unit, RC degeneration in the first two pairs to
+       keep the bandwidth. The PRBS source starts from its middle level. The
+       3 % non-thermal tail at 0.25 Vppd was not found: it came from an
+       output stage left self-heated by a case-sensitive substitution.
+     - lowfreq (rows lowfreq_gain and lowfreq_tail, every corner); prbs
+   * - R4-2
+     - At 0.5 Vppd slow_cold read code 6 (+6.8 %) and fast_hot code 4
+       (-5.5 %) against code 5 at typ, and mismatch at the process corners
+       reached about 13 %, while the sign-off samples mismatch at typ only.
+     - moderate
+     - Corner and temperature terms of the thresholds centred (vbd unit,
+       replica PTAT offset and ladder refitted).
+     - testmode at every corner; make swing-samples (eight samples at
+       slow_cold and fast_hot, recorded in the datasheet)
+   * - R4-3
+     - Output offset 59 mV sigma over 30 samples, 157 mV in the eight
+       sign-off seeds, so about 180 mV could reach the modulator's bias.
+     - serious
+     - Input stage EF1, sink and pair built from 6, 12 and 9 units a side,
+       its level shift, sink and load resistors long and wide. The output
+       stage's single Nx = 10 pairs and tails wait for its redraw.
+     - offset (row offset, 8 samples at typ); make offset-spread (30)
+   * - R4-4
+     - fullswing fixed the source at 0.25 V a side, so the pads saw 0.426
+       to 0.570 Vppd instead of 0.5, under a sine only, and start-up and
+       power-down were never swept for Vce.
+     - minor
+     - Source levelled at every corner and temperature; PRBS7 case with
+       12 ps edges at fast_hot; startup tracks every HBT through power-up,
+       power-down and enable. The enable transients exceed 1.5 V and are
+       pending (bias start with resistor-held collectors).
+     - fullswing (row breakdown); fullswing_prbs (row breakdown_prbs);
+       startup (rows startup_breakdown, *pending*, and
+       startup_breakdown_off)
+   * - R4-5
+     - vcc and gnd ideal in the sparam bench, so the emitter followers'
+       loops never met supply inductance.
+     - minor
+     - A network with 80 pH bumps on vcc and gnd; 105 pF of damped MIM
+       decoupling between vcc and gnd in the hard block.
+     - sparam (row stability, network supply)
+   * - R4-6
+     - outport swept at 40 points a decade and stopped at 13.34 GHz.
+     - minor
+     - outport on a linear grid to 14 GHz exactly; sparam's return losses on
+       their own grid through 0.1 and 14 GHz, refused if either is missed.
+     - outport (row of output_stage.toml); sparam; sparam_figures tests
+   * - R4-7
+     - The test-mode decks run at reltol 1e-3, checked at typ only.
+     - minor
+     - Checked at slow_cold and fast_hot against 1e-4 (datasheet,
+       Section 5).
+     - testmode at the three corners
+   * - R4-8
+     - gnuplot's enhanced text turned corner names into subscripts;
+       schematic_threshold_ladder.png was shown in no document.
+     - minor
+     - Plots set noenhanced; the ladder picture is in the datasheet.
+     - make plots, make schematic-plots
+   * - R4-9
+     - make ran the sequencer's flow alone, because the first target of an
+       included fragment became the default goal, and printed no table.
+     - serious for the user
+     - .DEFAULT_GOAL set to all, which builds every view and prints the
+       typical table.
+     - makefile.test (default goal all, and a fragment-first case)

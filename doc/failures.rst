@@ -540,3 +540,78 @@ at every corner (1.097, 1.086 and 1.119 Vppd against 1.14 Vppd) and the thd
 bench gives 3.30 % at typical. The detector deck's operating point with the
 bias block's output-tail mirror at half its size is not mended. Runs: model
 at each corner on patched copies of revision a68e437, and thd at typical.
+
+8 Low frequency and offset
+==========================
+
+8.1 Self-heating shelf
+----------------------
+
+A differential step of 0.05 Vppd at the pads, held 200 ns, rose by a further
+12.7 % after its first 0.3 ns at typical (12.0 % at slow_cold, 13.1 % at
+fast_hot), with a time constant near 13 ns, so the DC gain stood 1.10 dB
+above Sdd21 at 1 GHz (lowfreq bench on the netlists of revision d8b9fd4).
+The npn13G2 model heats each unit by Rth Vce Ic with Rth = 11.3 kK/W for
+Nx = 1, so each degenerated pair sees a negative emitter resistance that
+acts only below some tens of MHz. With selft=0 in one stage at a time the
+shares were 6.0 points (input stage), 3.9 (interstage) and 3.4 (output
+stage). The cascodes take part, because their heating moves the pairs'
+collectors, and the emitter followers give a share of the opposite sign
+that grows with their current per unit.
+
+Each stage was brought down at its cause. The input pair has 9 units a side
+instead of 3 and 51 ohm of degeneration instead of 27, its cascode line sits
+0.2 V lower (pair Vce 0.75 V), and EF1 runs at 6 mA a side in 6 units. The
+interstage pair has 18 units a side instead of 6, its cascode line sits
+0.15 V lower, and EF2 carries 1.5 mA a unit. vcas3 is 0.1 V lower. A
+cap_cmim across each of the first two degeneration resistors (RC
+degeneration, allowed by the plan) gives back the bandwidth that the larger
+pairs took: 24.3 GHz at slow_cold and 85 C, against 22.0 GHz before. Runs:
+lowfreq and sparam on edited copies of the netlists at the three corners,
+then on the schematics.
+
+8.2 A non-thermal tail that was not there
+-----------------------------------------
+
+About 3 % of slow tail at 0.25 Vppd had been reported with every HBT's
+self-heating off. With selft=0 on all 151 HBTs the 0.25 Vppd step is flat
+to 0.1 % at every corner. Magic writes the extracted output stage's
+devices as npn13g2 with nx=, so a case-sensitive substitution on npn13G2
+leaves that stage self-heated, and a run with only the output stage heated
+gives 3.1 % at 0.05 Vppd and 3.3 % at 0.25 Vppd. Such a copy is now
+checked by counting its selft=0 entries. Runs: lowfreq with edited
+copies of the netlists at typical, slow_cold and fast_hot.
+
+8.3 More EF units raised the tail
+---------------------------------
+
+Doubling EF1's units at the same current, against offset, raised the chain's
+tail from 3.8 % to 5.0 %, because an EF at a lower current per unit heats
+less and so cancels less of the pair's share. EF1 now carries 1 mA in each
+of its 6 units, and EF2 1.5 mA in each of its 4. Runs: lowfreq at typical on
+edited copies of the netlists.
+
+8.4 Output cascodes over 1.5 V
+------------------------------
+
+With vcas3 0.25 V lower the output pairs' share fell by 1.1 points, but the
+output cascodes reached 1.509 V in fullswing and 1.570 V under the PRBS7
+case at fast_hot, 3.465 V and -20 C (xqcnb). vcas3 is now 0.1 V lower,
+which gives 1.426 V under PRBS7 there. Runs: fullswing and fullswing_prbs
+at fast_hot.
+
+8.5 Output offset
+-----------------
+
+The offset at rest reached 157 mV in the 8 samples of the sign-off seeds and
+59 mV sigma over 30. Turning mismatch off everywhere but one group at a time
+over 24 seeds gave the input stage 52 mV sigma at the output (EF1 36, EF1
+sink 33, pair 26, resistors 11), the interstage 25 and the output stage 18 to
+32. The EF1 sink's current mismatch lands on the level shift, and the 0.5 um
+long loads carry 2 % of length mismatch. The input stage now has 9 pair
+units, 6 EF1 units and 12 sink units a side, its level shift and sink
+resistors are 32 um wide and 5.9 um long, and its loads 16 um by 2.8 um. The
+output stage's single Nx = 10 pairs and tails, whose 0.1 V emitter drop
+turns each tail's Vbe mismatch into about 2.6 % of its current, are left
+for its redraw. Runs: operating points over 24 seeds on edited copies, then
+the offset bench.

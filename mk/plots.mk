@@ -30,7 +30,7 @@ plots: build gnuplot
 
 .PHONY: schematic-plots plot-tools
 
-SCHEMATIC_PLOTS := output_stage peak_detector comparator threshold_ladder
+SCHEMATIC_PLOTS := input_stage interstage output_stage peak_detector comparator threshold_ladder
 
 # xschem draws each schematic to SVG on its light colour scheme, then the
 # picture is rendered and trimmed. The PNGs in doc/ are generated.

@@ -10,7 +10,7 @@ CROSSED_CORNERS  := ss_cold_high ss_hot_low ff_hot_low ss_bcs_passives ff_wcs_pa
 CROSSED_BENCHES  := sig_poles sparam bias_load bias_det_switch bias_startup \
                     det_level_up det_cosim det_law det_read
 
-.PHONY: signal-offset signal-density signal-crossings
+.PHONY: signal-offset signal-density signal-crossings offset-spread
 
 # ------------------------------------------------------------------------------
 # THD and output offset over fixed-seed mismatch samples at typ
@@ -23,6 +23,18 @@ signal-offset: build
 	  || { tail -5 $(SIGNAL_OUT)/offset.log; exit 1; }
 	tclsh scripts/sample_stats.tcl $(SIGNAL_OUT)/offset/spec/thd typ \
 	  thd_pct h2_dbc h3_dbc out_offset_v | tee $(SIGNAL_OUT)/offset.md
+
+# ------------------------------------------------------------------------------
+# Output offset alone over the same seeds, about 15 s a sample
+# ------------------------------------------------------------------------------
+
+offset-spread: build
+	@mkdir -p $(SIGNAL_OUT)
+	signoff sim -j $(SIGNAL_JOBS) $(CONFIG) offset --corner typ --samples $(SIGNAL_SAMPLES) \
+	  --out $(SIGNAL_OUT)/offset_spread > $(SIGNAL_OUT)/offset_spread.log 2>&1 \
+	  || { tail -5 $(SIGNAL_OUT)/offset_spread.log; exit 1; }
+	tclsh scripts/sample_stats.tcl $(SIGNAL_OUT)/offset_spread/spec/offset typ \
+	  offset_signed_mv s1_offset_mv s2_offset_mv | tee $(SIGNAL_OUT)/offset_spread.md
 
 # ------------------------------------------------------------------------------
 # Resistor current density at fast_hot, driver and test mode on

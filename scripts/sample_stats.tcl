@@ -10,9 +10,15 @@ source [file join [file dirname [info script]] lib figures.tcl]
 
 # Figures printed as "name = number" in a sample's deck and post logs. The
 # last value printed under a name is the one kept, as the sign-off does.
+# A bench with a post script leaves post.log.cmd beside run.log, and its
+# post.log must then be there as well.
 proc sample_figures {folder} {
     set figures [dict create]
-    foreach log {run.log post.log} {
+    set logs {run.log}
+    if {[file exists [file join $folder post.log.cmd]]} {
+        lappend logs post.log
+    }
+    foreach log $logs {
         set path [file join $folder $log]
         if {![file exists $path]} {
             error "$path is missing"

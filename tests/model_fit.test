@@ -92,6 +92,15 @@ test filter-1.4 {peaking is kept: Q of 1.2} -body {
     near [dict get $fit pole_q] 1.2 0.05
 } -result ok
 
+# A zero below the poles holds a shelf about 2.6 dB down, as the chain does
+# at fast_hot; the start with the zero above the poles does not find it.
+test filter-1.5 {a shelf: zero below the poles is recovered} -body {
+    lassign [biquad_response 2.8 12e9 34e9 0.26 15e-12] frequencies responses
+    set fit [model_fit::filter $frequencies $responses]
+    list [near [dict get $fit zero_hz] 12e9 0.5e9] [near [dict get $fit pole_hz] 34e9 1e9] \
+        [near [dict get $fit pole_q] 0.26 0.02]
+} -result {ok ok ok}
+
 test filter-2.1 {response that never falls 3 dB} -body {
     lassign [biquad_response 3.0 1e15 1e13 0.7 0] frequencies responses
     model_fit::filter $frequencies $responses

@@ -21,6 +21,7 @@ proc write_samples {name corner values} {
         file mkdir $sample
         testing::write [file join $sample run.log] "No. of Data Rows : 1\nfirst_v = $first from= 1e-9 to= 3e-9\n"
         testing::write [file join $sample post.log] [format "second_pct       = %s\n" $second]
+        testing::write [file join $sample post.log.cmd] "tclsh scripts/post.tcl\n"
         incr index
     }
     return $folder
@@ -96,6 +97,24 @@ test stats-2.5 {missing post log} -body {
     file delete [file join $folder typ_sample_2 post.log]
     dict get [stats $folder {typ first_v}] message
 } -match glob -result "*post.log is missing*"
+
+test stats-2.6 {a bench without a post script is read from run.log alone} -body {
+    set folder [write_samples nopoststep typ {{1 2} {3 4}}]
+    foreach sample {1 2} {
+        file delete [file join $folder typ_sample_$sample post.log]
+        file delete [file join $folder typ_sample_$sample post.log.cmd]
+    }
+    set figures [stats $folder {typ first_v}]
+    testing::misses $figures {first_v_mean 2 1e-9 first_v_greatest 3 0}
+} -result {}
+
+test stats-2.7 {a post figure asked of a bench without a post script} -body {
+    set folder [write_samples nopoststep2 typ {{1 2} {3 4}}]
+    foreach sample {1 2} {
+        file delete [file join $folder typ_sample_$sample post.log.cmd]
+    }
+    dict get [stats $folder {typ second_pct}] message
+} -match glob -result "*printed no second_pct*"
 
 testing::cleanup
 cleanupTests

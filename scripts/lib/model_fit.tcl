@@ -64,8 +64,11 @@ proc model_fit::bandwidth {frequencies magnitudes reference_hz} {
 }
 
 # Fits the biquad to a measured complex response {f re im ...}. The
-# magnitude is fitted in dB from the lowest frequency to 1.5 times the
-# measured bandwidth, then a pure delay to the phase left over.
+# magnitude is fitted in dB from the lowest frequency to 1.1 times the
+# measured bandwidth, then a pure delay to the phase left over. At fast_hot
+# the chain holds a shelf near -2.5 dB out to about 60 GHz and falls steeply
+# past it, which one zero cannot follow on both sides, so the fit stops
+# just past the bandwidth.
 proc model_fit::filter {frequencies responses} {
     variable pi
     variable filter_error_db
@@ -80,7 +83,7 @@ proc model_fit::filter {frequencies responses} {
     set fit_f {}
     set fit_db {}
     foreach f $frequencies magnitude $magnitudes {
-        if {$f <= 1.5 * $measured_bw} {
+        if {$f <= 1.1 * $measured_bw} {
             lappend fit_f $f
             lappend fit_db [expr {20.0 * log10($magnitude)}]
         }
@@ -95,15 +98,22 @@ proc model_fit::filter {frequencies responses} {
         }
         return $sum
     }} $fit_f $fit_db]
-    set start [list [expr {log([lindex $magnitudes 0])}] [expr {log(3.0 * $measured_bw)}] \
-        [expr {log(1.2 * $measured_bw)}] [expr {log(0.6)}]]
+    # Two starts, zero above the poles and zero below them, as a response
+    # rolls off plainly or holds a shelf; the smaller residual is kept.
     set best ""
-    foreach round {1 2 3} {
-        set result [math::optimize::nelderMead $objective $start -scale {0.05 0.5 0.3 0.3} \
-            -ftol 1e-10 -maxiter 4000]
-        set start [dict get $result x]
+    foreach {zero_ratio pole_ratio q} {3.0 1.2 0.6 0.15 0.4 0.3} {
+        set start [list [expr {log([lindex $magnitudes 0])}] [expr {log($zero_ratio * $measured_bw)}] \
+            [expr {log($pole_ratio * $measured_bw)}] [expr {log($q)}]]
+        foreach round {1 2 3} {
+            set result [math::optimize::nelderMead $objective $start -scale {0.05 0.5 0.3 0.3} \
+                -ftol 1e-10 -maxiter 4000]
+            set start [dict get $result x]
+        }
+        if {$best eq "" || [dict get $result y] < [dict get $best y]} {
+            set best $result
+        }
     }
-    lassign [lmap value [dict get $result x] {expr {exp($value)}}] gain zero_hz pole_hz pole_q
+    lassign [lmap value [dict get $best x] {expr {exp($value)}}] gain zero_hz pole_hz pole_q
 
     # residual magnitude error up to the measured bandwidth
     set worst_db 0.0
