@@ -298,10 +298,43 @@ revision that this datasheet describes).
      - -162 mV
      -
 
-HD2 follows the offset at the output stage's input. Every EF, sink, pair and
-tail HBT of the three stages that matters for offset is built from separate
-Nx = 1 units, because the kit draws npn13G2 mismatch for each instance
-whatever its Nx, so one large device carries the mismatch of a single unit.
+HD2 follows the offset at the output stage's input. The table above is of
+the revision before the low-frequency and offset repairs (make
+signal-offset on revision d8b9fd4) and was not run again. The offset of the
+present design is given in Section 4.5.
+
+The kit draws npn13G2 mismatch for each instance whatever its Nx, so one
+large device carries the mismatch of a single unit. The devices built from
+separate Nx = 1 units are listed below. The output stage's pairs, tails,
+cascodes and EF3 sink are single devices (Nx = 10, 10, 10 and 6), and only
+its EF3 is split. Its tails drop 0.1 V on their emitter resistors, so each
+tail's Vbe mismatch moves its current by about 2.6 %, and the output stage
+gives 20 to 30 mV sigma of the output offset on its own. It is split with
+its redraw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - EF
+     - EF sink
+     - Pair
+     - Tail
+   * - input stage
+     - 6 a side
+     - 12 a side
+     - 9 a side
+     - 3 a side
+   * - interstage
+     - 4 a side
+     - 6 a side
+     - 18 a side
+     - 6 a side
+   * - output stage
+     - 5 a side
+     - one Nx = 6
+     - two Nx = 10
+     - two Nx = 10
 
 4.4 Stability
 -------------
@@ -1196,9 +1229,20 @@ contact and the kit's PCells draw a bar).
 9.4 Schematics
 --------------
 
-The output stage and the detector's peak detector and comparator are shown
-below as drawn in xschem, each device with the reason for its size beside
-it. The pictures are generated from the schematics by make schematic-plots.
+The three gain stages and the detector's peak detector, threshold ladder and
+comparator are shown below as drawn in xschem, each device with the reason
+for its size beside it. The pictures are generated from the schematics by
+make schematic-plots.
+
+.. figure:: schematic_input_stage.png
+
+   Input stage: 50 ohm rsil terminations, EF1 with its level shift and
+   sink, the cascode pair of 9 units a side with RC degeneration.
+
+.. figure:: schematic_interstage.png
+
+   Interstage: EF2 and its sink, the cascode pair of 18 units a side with
+   RC degeneration, the low-ohmic loads and the shared common-mode resistor.
 
 .. figure:: schematic_output_stage.png
 
@@ -1209,6 +1253,11 @@ it. The pictures are generated from the schematics by make schematic-plots.
 
    Peak detector: AC-coupled EF buffers into the differential peak devices,
    with the matched replica that holds det_ref.
+
+.. figure:: schematic_threshold_ladder.png
+
+   Threshold ladder: rppd taps grouped by length, with the switches of each
+   bit level drawn as instance arrays.
 
 .. figure:: schematic_comparator.png
 

@@ -28,11 +28,14 @@ signal-offset: build
 # Output offset alone over the same seeds, about 15 s a sample
 # ------------------------------------------------------------------------------
 
+# A sample over the row's 100 mV makes signoff sim exit non-zero, and the
+# spread is still recorded; a sample that printed no figure stops the
+# statistics instead.
 offset-spread: build
 	@mkdir -p $(SIGNAL_OUT)
-	signoff sim -j $(SIGNAL_JOBS) $(CONFIG) offset --corner typ --samples $(SIGNAL_SAMPLES) \
-	  --out $(SIGNAL_OUT)/offset_spread > $(SIGNAL_OUT)/offset_spread.log 2>&1 \
-	  || { tail -5 $(SIGNAL_OUT)/offset_spread.log; exit 1; }
+	-signoff sim -j $(SIGNAL_JOBS) $(CONFIG) offset --corner typ --samples $(SIGNAL_SAMPLES) \
+	  --out $(SIGNAL_OUT)/offset_spread > $(SIGNAL_OUT)/offset_spread.log 2>&1
+	@tail -3 $(SIGNAL_OUT)/offset_spread.log
 	tclsh scripts/sample_stats.tcl $(SIGNAL_OUT)/offset_spread/spec/offset typ \
 	  offset_signed_mv s1_offset_mv s2_offset_mv | tee $(SIGNAL_OUT)/offset_spread.md
 
