@@ -145,13 +145,12 @@ the crossed corners that cover them are given in Section 10.
 4 Electrical characteristics
 ============================
 
-The table gives the specification's limits, the typical corner (tt, 3.3 V,
-27 C) and the worst case over the sign-off corners, temperatures and mismatch
-samples, all from the whole sign-off run of CI on revision a950bf0. The
-whole sign-off run with --release on revision 70f2277 gave every row the same
-figure to the printed digits. The signal chain runs with the output stage
-extracted, and the test-mode readings run the whole block, output stage
-extracted, with the sequencer acting.
+The table gives the specification's limits and the project's own rows, the
+typical corner (tt, 3.3 V, 27 C) and the worst case over the sign-off
+corners, temperatures and mismatch samples, all from the whole sign-off run
+of .ci/run on a clean clone of revision bd9b867. The signal chain runs with
+the output stage extracted, and the test-mode readings run the whole block,
+output stage extracted, with the sequencer acting.
 
 .. list-table::
    :header-rows: 1
@@ -162,105 +161,180 @@ extracted, with the sequencer acting.
      - Worst case
    * - Differential gain Sdd21 at 1 GHz
      - at least 12 dB
-     - 15.6 dB
-     - 14.4 dB (slow_cold, 85 C)
+     - 15.0 dB
+     - 14.5 dB (slow_cold, 85 C)
    * - -3 dB bandwidth
      - at least 20 GHz (30 GHz stretch)
-     - 29.0 GHz
-     - 22.0 GHz (slow_cold, 85 C)
+     - 47.2 GHz
+     - 24.3 GHz (slow_cold, 85 C)
    * - Peaking
      - at most 2 dB
      - 0 dB
      - 0 dB
    * - Sdd11, 0.1 to 14 GHz
      - at most -10 dB
-     - -24.3 dB
-     - -15.7 dB (fast_hot, -20 C)
+     - -22.5 dB
+     - -15.5 dB (slow_cold, 85 C)
    * - Sdd22, 0.1 to 14 GHz
      - at most -10 dB
      - -15.6 dB
-     - -13.3 dB (slow_cold, 85 C)
-   * - Rollett mu, 0.1 to 100 GHz, reactances varied by 20 %
+     - -13.4 dB (slow_cold, 85 C)
+   * - Rollett mu, 0.1 to 100 GHz, reactances varied by 20 %, supply network
      - above 1
-     - 1.142 at 50 GHz
-     - 1.135 at 53 GHz (slow_cold, -20 C)
+     - 1.142
+     - 1.135 (slow_cold, -20 C)
+   * - DC gain against Sdd21 at 1 GHz (own row)
+     - within 0.5 dB
+     - +0.28 dB
+     - +0.30
+   * - Growth of a 0.05 Vppd step from 0.3 ns to 200 ns (own row)
+     - within 6 %
+     - 2.86 %
+     - 2.87
+   * - Differential output offset at rest (own row)
+     - at most 100 mV
+     - 
+     - 36.4
    * - THD, harmonics 2 to 6, 1.0 Vppd at 2 GHz
      - at most 3 %
-     - 1.05 %
-     - 1.05 % (fast_hot); 1.61 % (typ, mismatch sample 5 of 8)
-   * - Largest HBT collector-emitter voltage, 3.465 V, full swing
+     - 0.98 %
+     - 0.99 % (fast_hot); 1.09 % (typ, mismatch sample 6 of 8)
+   * - Largest HBT collector-emitter voltage, 3.465 V, 0.5 Vppd at the pads
      - at most 1.5 V
-     - 1.36 V (-20 C)
-     - 1.38 V (fast_hot, 85 C)
+     - 1.38 V (-20 C)
+     - 1.39 V (slow_cold, -20 C)
+   * - The same under PRBS7 with 12 ps edges (own row)
+     - at most 1.5 V
+     - 
+     - 1.42 V (fast_hot, -20 C)
+   * - The same through power-up, power-down and enable (own row)
+     - at most 1.5 V
+     - 3.34 V (3.3 V)
+     - 3.51 V (fast_hot, 85 C), pending
+   * - Collector-base voltage of HBTs held off in power-down (own row)
+     - at most 5.1 V
+     - 
+     - 3.47 V (3.465 V)
    * - Supply power, test mode off
      - at most 500 mW
-     - 301.9 mW
+     - 338.9 mW
      - typical only
    * - PRBS7 eye height, 28 Gb/s, 0.25 Vppd in
      - at least 0.5 V
-     - 1.23 V
-     - 1.09 V (slow_cold)
+     - 1.12 V
+     - 1.04 V (slow_cold)
    * - Bias settling after vcc or en
      - at most 200 ns
-     - 21.3 ns
-     - 24.5 ns (slow_cold)
+     - 21.5 ns
+     - 24.8 ns (slow_cold)
    * - vcc current in power-down
      - at most 100 uA
-     - 2.75 uA
-     - 2.81 uA (fast_hot)
+     - 2.79 uA
+     - 2.85 uA (fast_hot)
    * - Swing reading at 0.5 Vppd, 250 MHz
      - within 10 %
-     - 0.64 %
-     - 6.77 % (slow_cold); 6.76 % (typ, mismatch sample 4 of 8)
+     - 0.75 %
+     - 0.84 % (fast_hot); 5.41 % (typ, mismatch sample 1 of 8)
    * - Swing reading at 1.0 Vppd, 250 MHz
      - within 10 %
-     - 0.64 %
-     - 5.53 % (slow_cold); 3.93 % (typ, mismatch sample 1 of 8)
+     - 0.20 %
+     - 2.92 % (fast_hot); 3.47 % (typ, mismatch sample 8 of 8)
    * - Swing readings with the probe-card load
      - within 10 %
-     - 0.64 %, 0.64 %
+     - 0.75 %, 0.20 %
      - typical only
 
-The stretch bandwidth of 30 GHz after extraction is met at fast_hot at every temperature and at typical at -20 C (30.3 GHz), and missed at typical at 27 C (28.95 GHz) and 85 C (26.9 GHz) and at slow_cold (24.8 to 22.0 GHz); the row is printed and gates nothing.
+The stretch bandwidth of 30 GHz is met at every corner and temperature but
+slow_cold at 85 C (24.3 GHz); the row is printed and gates nothing. The
+response holds a shelf 2 to 2.7 dB below its 1 GHz value from about 15 GHz
+up, set by the RC degeneration of the first two pairs, so the -3 dB point
+moves far for a small change of the shelf (Section 4.1).
 
 4.1 Frequency response
 ----------------------
 
-The plot gives Sdd21 into the modulator and the differential return losses
-between 50 ohm ports against frequency at typical (27 C), slow_cold (-20 C
-and 85 C, the slowest case) and fast_hot (85 C). The curves come from the
-sparam bench with the output stage extracted (make plots at revision 7a6e561,
-whose figures equal those of the table above). The gain falls monotonically
-past the bandwidth at every corner, and the output return loss crosses
--10 dB near 20 GHz, above the specified band.
+Sdd21 of the present design, relative to its 1 GHz value, is given below at
+four corners (sparam bench, load network, extracted, from the sign-off run of
+.ci/run on revision bd9b867). The gain falls by about 1 dB up to 7 to 10 GHz,
+as in the earlier revision, then holds a shelf, which the RC degeneration of
+the first two pairs sets, and falls past it. At fast_hot and -20 C the shelf
+rises by 1.3 dB near 60 GHz and stays 0.4 dB below the 1 GHz value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - typ, 27 C
+     - slow_cold, 85 C
+     - fast_hot, -20 C
+     - fast_hot, 85 C
+   * - 4 GHz
+     - -0.42 dB
+     - -0.65 dB
+     - -0.25 dB
+     - -0.28 dB
+   * - 10 GHz
+     - -1.33 dB
+     - -1.82 dB
+     - -0.89 dB
+     - -1.02 dB
+   * - 20 GHz
+     - -1.83 dB
+     - -2.59 dB
+     - -1.32 dB
+     - -1.60 dB
+   * - 30 GHz
+     - -2.28 dB
+     - -3.70 dB
+     - -1.65 dB
+     - -2.14 dB
+   * - 40 GHz
+     - -2.74 dB
+     - -5.44 dB
+     - -1.71 dB
+     - -2.55 dB
+   * - 60 GHz
+     - -3.63 dB
+     - -10.5 dB
+     - -0.44 dB
+     - -2.71 dB
+
+The plot below shows the earlier revision (make plots at revision 7a6e561,
+before the repairs of Section 4.5), because make plots was not run again on
+the present design.
 
 .. figure:: sparam.png
 
-   Sdd21, Sdd11 and Sdd22 at three corners (generated by make plots,
-   extracted).
+   Sdd21, Sdd11 and Sdd22 at three corners, earlier revision (generated by
+   make plots, extracted).
 
 4.2 Distortion and eye
 ----------------------
 
-THD against output swing was taken with a 2 GHz tone at typical, the drive
-set from the small-signal gain for nominal swings of 0.2 to 2.2 Vppd, and
-the swing read from each record (thd_sweep block bench, make plots at
-revision 7a6e561, extracted). THD stays under the 3 % limit up to about
-1.5 Vppd and is 0.97 % at 0.97 Vppd, in line with the thd row.
+THD against output swing was taken with a 2 GHz tone at typical on the
+earlier revision (thd_sweep block bench, make plots at revision 7a6e561,
+extracted). It stayed under the 3 % limit up to about 1.5 Vppd. The present
+design gives 0.98 % at 1.0 Vppd at typical in the thd row.
 
 .. figure:: thd_swing.png
 
-   THD over harmonics 2 to 6 against output swing at 2 GHz, typical
-   (generated by make plots, extracted).
+   THD over harmonics 2 to 6 against output swing at 2 GHz, typical, earlier
+   revision (generated by make plots, extracted).
 
-The eye below is the transistor chain's output for a 28 Gb/s PRBS7 pattern at
-0.25 Vppd input, 1.40 Vppd out, at typical (prbs bench, make plots at
-revision 7a6e561, extracted). Its height at the best sampling instant is
-1.23 V and its width 34.6 ps of the 35.7 ps interval.
+The eye below is the earlier revision's output for a 28 Gb/s PRBS7 pattern at
+0.25 Vppd input (prbs bench, make plots at revision 7a6e561, extracted), 1.23 V
+high at typical. The present design gives 1.12 V at typical and 1.04 V at
+slow_cold in the prbs rows. Its source now starts from its middle level, so
+every HBT starts near the mean temperature that the pattern holds it at, and
+the differential mean of the output is 5.2 and 5.3 mV in the second and third
+pattern periods at typical, where the pattern's own mean is about 5 mV; from
+the first bit's level it was -7.9, 0.3 and 3.4 mV over the three periods
+(prbs at typical on revision 7651cbf).
 
 .. figure:: prbs_eye.png
 
-   PRBS7 eye at 28 Gb/s, typical (generated by make plots, extracted).
+   PRBS7 eye at 28 Gb/s, typical, earlier revision (generated by make plots,
+   extracted).
 
 4.3 Offset and distortion under mismatch
 ----------------------------------------
@@ -370,6 +444,96 @@ Each peaking coil carries a 100 ohm rppd across it, which keeps the
 back-termination resistive above about 40 GHz, so Sdd21 falls monotonically
 past its bandwidth.
 
+4.5 Gain below 100 MHz and output offset
+----------------------------------------
+
+Each gain HBT heats by Rth Vce Ic and its Vbe falls by about 1.7 mV/K, so a
+degenerated pair sees a negative emitter resistance that acts only below
+some tens of MHz, with a time constant of about 13 ns in the chain. ngspice's
+.ac gives this part with the wrong sign, so the lowfreq bench takes the gain
+from DC to 1 GHz from a DC sweep across a 0.05 Vppd step at the pads,
+against Sdd21 at 1 GHz from .ac in the same network, and holds the step for
+200 ns to measure its growth after the first 0.3 ns. A 0.25 Vppd step is
+printed as well. The table compares the revision before the repairs (d8b9fd4,
+the lowfreq deck run on its netlists) with the present design (sign-off run
+of .ci/run on revision bd9b867), both extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain against 1 GHz, before
+     - now
+     - 0.05 Vppd step growth, before
+     - now
+     - 0.25 Vppd step growth, before
+     - now
+   * - typ
+     - +1.10 dB
+     - +0.28 dB
+     - 12.7 %
+     - 2.86 %
+     - 10.6 %
+     - 2.60 %
+   * - slow_cold
+     - +1.07 dB
+     - +0.30 dB
+     - 12.0 %
+     - 2.87 %
+     - 10.4 %
+     - 2.65 %
+   * - fast_hot
+     - +1.11 dB
+     - +0.24 dB
+     - 13.1 %
+     - 2.64 %
+     - 10.6 %
+     - 2.39 %
+
+Each stage's share was found by switching self-heating off in its HBTs
+(selft=0, a diagnostic only) at typical. Before the repairs the shares of
+the 0.05 Vppd step were 6.0 points (input stage), 3.9 (interstage) and 3.4
+(output stage). Now they are 0.3, 0.0 and 2.6 points. With every HBT's
+self-heating off the step is flat to 0.03 % at both heights, so no other slow
+part is left. The input stage got 9 pair units a side and 51 ohm of
+degeneration, and the interstage 18 pair units, with each cascode line lower
+(pair Vce 0.75 V and 0.7 V). EF1 and EF2 carry 1 and 1.5 mA a unit, because
+a follower's own heating has the opposite sign and offsets part of its
+pair's. The output stage keeps its area until its redraw, and its cascode
+line is only 0.1 V lower, because 0.25 V took its cascodes to 1.57 V under
+PRBS7 at 3.465 V. The design target of 0.25 dB is therefore missed at
+every corner, and the limit of 0.5 dB is met.
+
+The differential output offset at rest is held by the offset row on eight
+mismatch samples at typical, and was taken over 30 samples by make
+offset-spread on revision bd9b867 (offset bench, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (30 samples)
+     - Now (30 samples)
+     - Now, sign-off seeds 1 to 8
+   * - sigma
+     - 59 mV
+     - 41.2 mV
+     -
+   * - mean
+     - +0.7 mV
+     - +14.4 mV
+     -
+   * - worst
+     - -162 mV
+     - +130.1 mV (sample 19), -117.1 mV (sample 28)
+     - 36.4
+
+Two of the 30 samples lie over the row's 100 mV, so the 30 mV sigma that the
+plan aims at is not reached. With mismatch switched off everywhere but one
+block at a time (24 seeds, operating points), the output stage alone gives
+20 to 30 mV sigma, the interstage about 25 mV and the input stage about
+20 mV. The rest waits for the output stage's redraw (Section 4.3).
+
 5 Test mode
 ===========
 
@@ -431,7 +595,7 @@ no auto-zero.
      - 3.1 % (half an LSB)
    * - detector law over corners and temperature
      - 1.0 %
-     - about 4 % (slow_cold one code high, fast_hot one code low)
+     - centred, every corner reads the typical code (Section 5.4)
    * - mismatch, 3 sigma (peak against replica, ladder current, comparator)
      - 3.5 %
      - 5.2 % from the per-device budget (1.7 mV sigma)
@@ -488,6 +652,40 @@ both swings, and the readings run at the levels it gives. The readings are
 judged against the measured output amplitude. The drive error is printed as
 testmode.drive_error_pct, 0.23 % at worst in the sign-off run of CI on
 revision a950bf0.
+
+5.4 Readings at the corners
+---------------------------
+
+The thresholds' corner and temperature terms are centred so that the three
+sign-off corners read the typical codes at 0.5 and 1.0 Vppd. The vbd diode
+is drawn from the same 8/8 um unit as the ladder and replica sinks, which
+holds the ladder current ratio at 0.803 to 0.804 over the corners where the
+2/2 um diode gave 0.800 to 0.852 and moved every threshold by about 3 %. The
+replica runs from 10 instances at 4.8 times the peak devices' current
+density, so its larger Vt ln part shares the detector law's temperature
+drift between 0.5 and 1.0 Vppd. R0 is 0.97 kohm and every ladder step 5.1 %
+longer for the 80 uA of the matched sinks. The vbd branch runs at 200 uA so
+the first reading after test_en settles at slow_cold. Without mismatch every
+corner reads codes 5, 21 and 5 (testmode, sign-off run of .ci/run on
+revision bd9b867: errors of 0.75 %, 0.63 % and 0.84 % at 0.5 Vppd and
+0.20 %, 0.66 % and 2.92 % at 1.0 Vppd at typ, slow_cold and
+fast_hot).
+
+The sign-off samples mismatch at typ only, so make swing-samples reads eight
+mismatch samples at slow_cold and at fast_hot. The table below is generated
+by it. Its runs were made on a work tree whose signal path was still that of
+revision d8b9fd4 and whose detector is the present one (revision ff0f940), so
+it was not run again on the present signal path. Every reading lies within
+10 %, the worst at -7.04 % (fast_hot, sample 1, 1.0 Vppd) and +6.80 %
+(fast_hot, sample 6, 0.5 Vppd). Before the centring, one sample at slow_cold
+read 0.5 Vppd as code 3 (-11.6 %), which the faster vbd branch removed.
+
+.. include:: swing_samples.rst
+
+The test-mode decks run at reltol 1e-3. At slow_cold and fast_hot both 1e-3
+and 1e-4 read codes 5, 21 and 5 with amplitudes within 0.002 %, and a run
+took 321 to 374 CPU seconds at 1e-3 against 572 to 616 at 1e-4, over the
+6 CPU minutes that the sign-off budget gives the bench, so 1e-3 stays.
 
 6 Sequencer
 ===========
@@ -767,6 +965,15 @@ EF3 output b3 and 25 fF to each pair emitter.
 
 8 Real-number model
 ===================
+
+The fits, agreement figures and eyes of this section are of the revision
+before the repairs of Section 4.5. On the present design the sign-off run of
+.ci/run on revision bd9b867 gives a model 1 dB compression swing of 1.774,
+1.752 and 1.797 Vppd at typ, slow_cold and fast_hot, agreeing with the chain
+within 0.03, 0.04 and 0.01 dB, and a least PAM-4 eye ratio of 0.760, 0.691
+and 0.847. Its filter is fitted up to 1.1 times the chain's bandwidth, from
+two starts, because the chain's shelf at fast_hot (Section 4.1) and its
+steep fall past it cannot both be followed by one zero.
 
 The real-number model (rtl/dhowdriver_model.sv) describes the driver as a
 Wiener model, a linear filter followed by a static compression, from the
@@ -1117,7 +1324,8 @@ where that impedance has fallen by 3 dB, and C = 1 / (2 pi R f). EF outputs
 have no such pole below 300 GHz, because their impedance rises with
 frequency. The output node includes the pad, bump and modulator electrode.
 Run: sig_poles block bench at typical, output stage extracted, the rest
-schematic.
+schematic, on the revision before the repairs of Section 4.5. It was not run
+again, and the larger pairs of the first two stages load b1 and b2 more.
 
 .. list-table::
    :header-rows: 1
@@ -1164,9 +1372,12 @@ at fast_hot (ff, bcs, 3.465 V, 85 C) with the driver and test mode on, and
 held against the process specification's limits (Maximum Current Densities):
 1.2 mA per um of width for rppd, and 0.3 mA per contact for rsil, with the
 contacts of one head counted as the kit's PCell places them. The table lists
-every resistor above half its limit (make signal-density, 117 resistors, the
-drawn stage's schematic, because a capacitance-only extraction moves no DC
-current).
+every resistor at 64 % of its limit or more (make signal-density on revision
+bd9b867, 118 resistors, the drawn stage's schematic, because a
+capacitance-only extraction moves no DC current). The interstage's RCE now
+carries EF2's 12 mA and stands at 93 % of its limit, against 74 % for the
+worst resistor before EF2's current was raised. It meets the limit, and it
+is to be widened with the next change of that stage.
 
 .. list-table::
    :header-rows: 1
@@ -1176,10 +1387,20 @@ current).
      - Width (um)
      - Current (mA)
      - Share of limit
+   * - interstage EF2 collector resistor (RCE)
+     - rppd
+     - 12
+     - 13.36
+     - 93 %
+   * - input stage EF1 sink collector resistors (RC)
+     - rppd
+     - 8
+     - 7.34
+     - 76 %
    * - interstage EF2 sink and collector resistors (RSEF, RC)
      - rppd
-     - 5
-     - 4.47
+     - 7.5
+     - 6.69
      - 74 %
    * - output stage EF3 collector resistor (RCE)
      - rppd
@@ -1191,7 +1412,7 @@ current).
      - 8
      - 6.73
      - 70 %
-   * - input stage tails, level resistors, loads (RST, RC, RL)
+   * - input stage tails (RST)
      - rppd
      - 4
      - 3.36
@@ -1199,7 +1420,7 @@ current).
    * - input stage common-mode resistor (RCM)
      - rppd
      - 8
-     - 6.71
+     - 6.72
      - 70 %
    * - interstage tails and loads (RST, RL)
      - rppd
@@ -1209,7 +1430,7 @@ current).
    * - interstage common-mode resistor (RCM)
      - rppd
      - 16
-     - 13.40
+     - 13.41
      - 70 %
    * - output stage EF3 damping resistors (RD)
      - rsil, 35 contacts a head
@@ -1451,24 +1672,40 @@ level_up_off_state).
 11 Unmet and unchecked items
 ============================
 
-Every binding row of the specification is met in the sign-off. The items
-below are a stretch row that is missed, figures outside the plan's own
-allowances, and checks that were not run, each with its reason.
+Every binding row of the specification is met in the sign-off. One own row
+is not met and stands on signoff/pending. The items below are that row, a
+stretch row that is missed, figures outside the plan's own allowances, and
+checks that were not run, each with its reason.
 
-- The stretch bandwidth of 30 GHz is missed at typical at 27 and 85 C and at
-  slow_cold, down to 22.0 GHz (slow_cold, 85 C). The row gates nothing.
+- The largest Vce through power-up, power-down and enable reaches 3.51 V at
+  fast_hot, 3.465 V and 85 C (row startup_breakdown, pending). When en
+  rises, every tail, sink and bias HBT whose collector resistor absorbs its
+  drop passes some 15 ns with most of vcc across it while its current builds
+  (Vbe up to 0.86 V at typical, xbias.xqhref worst), and about 2 ns when en
+  falls. No fix has been tried yet. A thick-oxide MOS cascode on those
+  collectors, or collectors held low until the bias lines settle, would
+  bound it.
+- The stretch bandwidth of 30 GHz is missed at slow_cold and 85 C
+  (24.3 GHz). The row gates nothing.
+- The gain from DC to 1 GHz stands up to +0.30 above Sdd21 at 1 GHz, within
+  the 0.5 dB limit and above the plan's 0.25 dB target, because the output
+  stage keeps its area until its redraw (Section 4.5).
+- The output offset is 41.2 mV sigma over 30 samples against the plan's
+  30 mV, and 2 of the 30 samples exceed 100 mV (Section 4.5). The eight
+  sign-off samples lie within the row.
+- The plots of Sections 4.1 and 4.2, the node table of Section 9.2 and the
+  model's fit tables and eyes of Section 8 are of the revision before the
+  repairs of Section 4.5 and were not run again. The
+  interstage's RCE runs at 93 % of its current-density limit (Section 9.3). The mismatch table of Section 5.4 was
+  run with the present detector on the earlier signal path.
 - The error budget of the swing reading exceeds its allowances for the
   detector law and for mismatch (Section 5.2), and the MSB edge of the
   transfer curve lies 0.6 LSB high. Every reading still meets 10 %.
 - The internal poles at s2 and b3 lie below the plan's budget (Section 9.2),
   and the bias sinks' ratio to iref moves by up to 3.7 % at the crossings of
   process against passives.
-- The chain's gain rises by about 1.1 dB below some tens of MHz (a transient
-  step settles to 3.42 against the band gain of 3.02), which the model leaves
-  out. Its cause was not found, and the chain's .ac disagrees with the DC
-  sweep and the step there (Section 8.6). The PRBS benches are too short to
-  show a slow tail of this kind, so its effect on long patterns is not
-  checked.
+- The model leaves out the chain's remaining low-frequency rise (Section 4.5),
+  and its long eyes are not checked against a slow tail.
 - The model's detector readings use a 25 ohm output stand-in and are not
   held to any row (Section 8.5).
 - The model bench's detector deck found no operating point at fast_hot with

@@ -313,8 +313,10 @@ signoff/pending with its reason. No limit was eased.
        (-5.5 %) against code 5 at typ, and mismatch at the process corners
        reached about 13 %, while the sign-off samples mismatch at typ only.
      - moderate
-     - Corner and temperature terms of the thresholds centred (vbd unit,
-       replica PTAT offset and ladder refitted).
+     - vbd diode drawn from the sinks' 8/8 um unit, replica of 10
+       instances, ladder refitted, vbd branch at 200 uA. Every corner reads
+       codes 5, 21 and 5; the eight samples at slow_cold and fast_hot read
+       within -7.04 and +6.80 %.
      - testmode at every corner; make swing-samples (eight samples at
        slow_cold and fast_hot, recorded in the datasheet)
    * - R4-3

@@ -615,3 +615,34 @@ output stage's single Nx = 10 pairs and tails, whose 0.1 V emitter drop
 turns each tail's Vbe mismatch into about 2.6 % of its current, are left
 for its redraw. Runs: operating points over 24 seeds on edited copies, then
 the offset bench.
+
+8.6 Ladder current ratio over process
+-------------------------------------
+
+The 2/2 um vbd diode against the 8/8 um ladder and replica sinks gave a
+current ratio of 0.800 at slow_cold, 0.827 at typical and 0.852 at fast_hot,
+which moved every threshold by about 3 % and read 0.5 Vppd a code high at
+slow_cold and a code low at fast_hot. The diode is now drawn from the same
+8/8 um unit, and the ratio stays at 0.803 to 0.804. The replica's PTAT offset
+was then centred with 10 instances at 4.8 times the peak devices' current
+density, and the ladder refitted. Runs: testmode at the three corners.
+
+8.7 First reading at slow_cold
+------------------------------
+
+With ten 8/8 um units on vbd the line settled about 40 ns later at
+slow_cold, and the first reading after test_en saw two trials 4.0 and
+0.66 mV low against the third reading, so one of eight samples read
+0.5 Vppd as code 3 (-11.6 %). The vbd branch now runs at 200 uA with the
+same thresholds, and the two trials lie 1.5 and 0.27 mV low. Runs: make
+swing-samples at slow_cold.
+
+8.8 Breakdown while the bias starts
+-----------------------------------
+
+Tracking every HBT's Vce through the startup bench showed 3.51 V at
+fast_hot, 3.465 V and 85 C. While the bias starts after en rises, each tail,
+sink and bias HBT whose collector resistor absorbs its drop keeps most of
+vcc across it for about 15 ns at up to a fifth of its current, and for about
+2 ns while it stops. Not fixed; the row stands on signoff/pending. Runs:
+startup at 3.465 V, -20 and 85 C.

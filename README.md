@@ -20,60 +20,66 @@ real-number SystemVerilog model fitted to the transistors at each corner.
 
 ## Results
 
-The figures below come from the whole sign-off run `signoff run --release` of
-the driver's configuration on revision 70f2277. Its rows agree with those of
-the earlier CI runs to the last printed digit. The output stage is drawn, and
-every figure of the signal chain is taken with its capacitance-only extraction
-inside the otherwise schematic chain (extracted); the test-mode readings run
-the whole block with the extracted output stage and the sequencer acting. The
-model's figures come from the real-number model fitted to that chain at the
-same corner, and the sequencer's from Icarus and from its routed layout.
-Typical is tt, 3.3 V, 27 C; the worst case is taken over the typical,
-slow_cold (ss, wcs, 3.135 V, -20 C) and fast_hot (ff, bcs, 3.465 V, 85 C)
-corners, with the S-parameter rows also at -20, 27 and 85 C on each corner
-and eight mismatch samples where the row names them.
+The figures below come from the whole sign-off run of `.ci/run` on a clean
+clone of revision bd9b867. The output stage is drawn, and every figure of
+the signal chain is taken with its capacitance-only extraction inside the
+otherwise schematic chain (extracted); the test-mode readings run the whole
+block with the extracted output stage and the sequencer acting. The model's
+figures come from the real-number model fitted to that chain at the same
+corner, and the sequencer's from Icarus and from its routed layout. Typical
+is tt, 3.3 V, 27 C; the worst case is taken over the typical, slow_cold (ss,
+wcs, 3.135 V, -20 C) and fast_hot (ff, bcs, 3.465 V, 85 C) corners, with the
+S-parameter rows also at -20, 27 and 85 C on each corner and eight mismatch
+samples where the row names them.
 
 | Figure | Limit | Typical | Worst case | Where | Source |
 |---|---|---|---|---|---|
-| Sdd21 at 1 GHz | at least 12 dB | 15.6 dB | 14.4 dB | slow_cold, 85 C | extracted |
-| -3 dB bandwidth | at least 20 GHz | 29.0 GHz | 22.0 GHz | slow_cold, 85 C | extracted |
+| Sdd21 at 1 GHz | at least 12 dB | 15.0 dB | 14.5 dB | slow_cold, 85 C | extracted |
+| -3 dB bandwidth | at least 20 GHz | 47.2 GHz | 24.3 GHz | slow_cold, 85 C | extracted |
 | Peaking | at most 2 dB | 0 dB | 0 dB | every corner | extracted |
-| Sdd11, 0.1 to 14 GHz | at most -10 dB | -24.3 dB | -15.7 dB | fast_hot, -20 C | extracted |
-| Sdd22, 0.1 to 14 GHz | at most -10 dB | -15.6 dB | -13.3 dB | slow_cold, 85 C | extracted |
-| Rollett mu, 0.1 to 100 GHz | above 1 | 1.142 at 50 GHz | 1.135 at 53 GHz | slow_cold, -20 C | extracted |
-| THD at 1.0 Vppd, 2 GHz | at most 3 % | 1.05 % | 1.05 % | fast_hot | extracted |
-| THD, 8 mismatch samples | at most 3 % | | 1.61 % | typ, sample 5 | extracted |
-| Largest HBT Vce, 3.465 V, full swing | at most 1.5 V | 1.36 V | 1.38 V | fast_hot, 85 C | extracted |
-| Supply power, test mode off | at most 500 mW | 301.9 mW | | typical only | extracted |
-| PRBS7 eye height, 28 Gb/s, 0.25 Vppd in | at least 0.5 V | 1.23 V | 1.09 V | slow_cold | extracted |
-| Bias settling | at most 200 ns | 21.3 ns | 24.5 ns | slow_cold | extracted |
-| Power-down vcc current | at most 100 uA | 2.75 uA | 2.81 uA | fast_hot | extracted |
-| Swing reading at 0.5 Vppd | within 10 % | 0.64 % | 6.77 % | slow_cold | extracted |
-| Swing reading at 1.0 Vppd | within 10 % | 0.64 % | 5.53 % | slow_cold | extracted |
-| Swing reading at 0.5 Vppd, 8 mismatch samples | within 10 % | | 6.76 % | typ, sample 4 | extracted |
-| Swing reading at 1.0 Vppd, 8 mismatch samples | within 10 % | | 3.93 % | typ, sample 1 | extracted |
-| Swing reading, probe-card load | within 10 % | 0.64 %, 0.64 % | | typical only | extracted |
-| Model 1 dB compression swing against the chain | within 0.5 dB | 0.14 dB (1.746 against 1.718 Vppd) | | typical only | model and extracted |
-| Model 1 dB compression swing | at least 1.14 Vppd | 1.746 Vppd | 1.709 Vppd | slow_cold | model |
-| PAM-4 eye at 28 GBd, least of three over a third of the swing (stretch) | at least 0.6 | 0.843 | 0.801 | slow_cold | model |
+| Sdd11, 0.1 to 14 GHz | at most -10 dB | -22.5 dB | -15.5 dB | slow_cold, 85 C | extracted |
+| Sdd22, 0.1 to 14 GHz | at most -10 dB | -15.6 dB | -13.4 dB | slow_cold, 85 C | extracted |
+| Rollett mu, 0.1 to 100 GHz, supply network included | above 1 | 1.142 | 1.135 | slow_cold, -20 C | extracted |
+| DC gain against Sdd21 at 1 GHz (own row) | within 0.5 dB | +0.28 dB | +0.30 dB | slow_cold | extracted |
+| Growth of a 0.05 Vppd step over 200 ns (own row) | within 6 % | 2.86 % | 2.87 % | slow_cold | extracted |
+| Output offset, 8 mismatch samples (own row) | at most 100 mV | | 36.4 mV | typ, sample 6 | extracted |
+| THD at 1.0 Vppd, 2 GHz | at most 3 % | 0.98 % | 0.99 % | fast_hot | extracted |
+| THD, 8 mismatch samples | at most 3 % | | 1.09 % | typ, sample 6 | extracted |
+| Largest HBT Vce, 3.465 V, 0.5 Vppd at the pads, 2 GHz | at most 1.5 V | 1.38 V (-20 C) | 1.39 V | slow_cold, -20 C | extracted |
+| Largest HBT Vce, 3.465 V, PRBS7 at full swing (own row) | at most 1.5 V | | 1.42 V | fast_hot, -20 C | extracted |
+| Largest HBT Vce through power-up, power-down and enable (own row) | at most 1.5 V | 3.34 V (3.3 V) | 3.51 V | fast_hot, 85 C | extracted, **pending** |
+| Supply power, test mode off | at most 500 mW | 338.9 mW | | typical only | extracted |
+| PRBS7 eye height, 28 Gb/s, 0.25 Vppd in | at least 0.5 V | 1.12 V | 1.04 V | slow_cold | extracted |
+| Bias settling | at most 200 ns | 21.5 ns | 24.8 ns | slow_cold | extracted |
+| Power-down vcc current | at most 100 uA | 2.79 uA | 2.85 uA | fast_hot | extracted |
+| Swing reading at 0.5 Vppd | within 10 % | 0.75 % | 0.84 % | fast_hot | extracted |
+| Swing reading at 1.0 Vppd | within 10 % | 0.20 % | 2.92 % | fast_hot | extracted |
+| Swing reading at 0.5 Vppd, 8 mismatch samples | within 10 % | | 5.41 % | typ, sample 1 | extracted |
+| Swing reading at 1.0 Vppd, 8 mismatch samples | within 10 % | | 3.47 % | typ, sample 8 | extracted |
+| Swing reading, probe-card load | within 10 % | 0.75 %, 0.20 % | | typical only | extracted |
+| Model 1 dB compression swing against the chain | within 0.5 dB | 0.03 dB | | typical only | model and extracted |
+| Model 1 dB compression swing (own row) | at least 1.14 Vppd | 1.774 Vppd | 1.752 Vppd | slow_cold | model |
+| PAM-4 eye at 28 GBd, least of three over a third of the swing (stretch) | at least 0.6 | 0.760 | 0.691 | slow_cold | model |
 | Sequencer bench failures | 0 | 0 | | no corner | Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | no corner | Icarus |
 | Sequencer setup slack, 5 % derate | at least 0 ns | | 5.220 ns | slow Liberty corner | routed layout |
 | Sequencer hold slack, 5 % derate | at least 0 ns | | 0.134 ns | fast Liberty corner | routed layout |
 | Sequencer routing violations | 0 | | 0 | | routed layout |
-| Drawn stage alone, Sdd22 to 14 GHz | at most -10 dB | -16.9 dB | -14.4 dB | slow_cold, 85 C | extracted |
+| Drawn stage alone, Sdd22 to 14 GHz | at most -10 dB | -16.3 dB | -14.0 dB | slow_cold, 85 C | extracted |
 | Level shifter off without vdd_core | at most 0.3 V | | 4.9e-12 V | ss, bcs passives, 3.135 V, -20 C | schematic |
 
-The output stage's own configuration passes (DRC 0 errors, LVS 41 devices
-and 11 ports matched, 562 fF of extracted wiring, 154.0 by 112.5 um), and so
-does the level shifter's crossed-corner configuration. The stretch bandwidth
-of 30 GHz after extraction is met at fast_hot and at typical and -20 C only
-(28.95 GHz at typical and 27 C, 21.97 GHz at slow_cold and 85 C). Every
-planted fault (two in circuits, one in the layout, one in the logic and one
-at the crossed corner) is caught by its row. signoff/pending is empty. The
-sign-off labels the chain's rows "on the schematic", because every block but
-the output stage is a schematic; "extracted" above is the specification's
-term for that chain with the output stage extracted.
+The response holds a shelf about 2 to 2.7 dB below its 1 GHz value from some
+15 GHz upward (1.3 dB down at 10 GHz at typical), set by the RC degeneration
+of the first two pairs, so the -3 dB point moves far for a small change of
+the shelf: 47 GHz at typical and 27 C, 24.3 GHz at slow_cold and 85 C, and
+above 60 GHz at fast_hot, where -20 C also shows a 1.3 dB rise near 60 GHz
+that stays below the 1 GHz value. The stretch bandwidth of 30 GHz is missed
+at slow_cold and 85 C only. The one unmet row, the Vce of the tail and bias
+HBTs for some 15 ns while the bias starts after en rises, stands on
+signoff/pending with its reason. The sign-off labels the chain's rows "on the
+schematic", because every block but the output stage is a schematic;
+"extracted" above is the specification's term for that chain with the output
+stage extracted.
 
 ## Set-up and use
 
@@ -96,7 +102,10 @@ make check    # builds, then runs the project's own tests (last line: N passed, 
 
 `make build` makes the netlists, the sequencer image and the output stage's
 layout (build/layout/output_stage.gds, never committed). Longer runs are make
-targets whose results are recorded in the datasheet: `make signal-offset`
+targets whose results are recorded in the datasheet: `make offset-spread`
+(the output offset over 30 mismatch samples), `make swing-samples` (the
+swing readings of eight mismatch samples at slow_cold and fast_hot),
+`make signal-offset`
 (THD and offset over 30 mismatch samples), `make signal-density` (resistor
 current densities at fast_hot), `make signal-crossings` (each block's bench at
 the crossed corners), `make transfer` (the swing-reading transfer curve),
@@ -105,7 +114,7 @@ the kit's OpenROAD flow into build/flow, with its slack, its routing
 violations and doc/swing_seq_layout.png), `make model-eyes` (the model's
 NRZ and PAM-4 eye diagrams at typ), `make plots` (the datasheet's
 S-parameter, THD and PRBS eye plots from runs at typ and the corners) and
-`make schematic-plots` (pictures of four leaf schematics). The sign-off runs
+`make schematic-plots` (pictures of six leaf schematics). The sign-off runs
 the same flow as its command bench seq_flow.
 
 The whole sign-off, over corners, temperatures and mismatch samples, is
@@ -116,7 +125,8 @@ crossed corner that failed before its repair). The continuous-integration
 script `.ci/run` installs Tcl where it is missing, checks for the other
 tools, builds everything, runs `make check` and the three sign-off runs side
 by side, and prints signoff/pending, which lists every figure not yet met
-and every part not yet built (empty at present).
+and every part not yet built (at present the one row of the enable
+transients' Vce).
 
 ## Contents
 
