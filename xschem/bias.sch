@@ -168,13 +168,13 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -700 0 0 {name=MPD
 l=1u
 w=20u
 ng=4
-m=2
+m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1170 -370 0 0 {name=RDD
 w=1e-6
-l=22.94e-6
+l=46.16e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -185,7 +185,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1150 -150 0 0 {name=MD
 l=8u
 w=8u
 ng=1
-m=20
+m=10
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -199,7 +199,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -560 0 0 {name=MDSW
 l=0.45u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -884,17 +884,15 @@ T {RQ3C: 700: QM under 1.5 V, Vbc under
 0.3 V} 815 -512 0 0 0.2 0.2 {}
 T {QM: Nx 10 at QREF density: 1 mA} 810 -348 0 0 0.2 0.2 {}
 T {RQ3E: 300: same 0.3 V as RREFE} 815 -222 0 0 0.2 0.2 {}
-T {MPD: two units: 200 uA} 1200 -780 0 0 0.2 0.2 {}
-T {RDD: 6k lifts MPD drain to match
+T {MPD: one unit: 100 uA} 1200 -780 0 0 0.2 0.2 {}
+T {RDD: 12k lifts MPD drain to match
 MP0} 1185 -322 0 0 0.2 0.2 {}
-T {MD: twenty 8/8 um units at 10 uA,
-the unit of the ladder and replica
-sinks, so their ratio holds at every
-corner. 200 uA settles vbd within
-100 ns of test_en at slow_cold} 1200 -105 0 0 0.2 0.2 {}
+T {MD: ten 8/8 um units at 10 uA, the
+unit of the ladder and replica sinks,
+so their ratio holds at every corner} 1200 -105 0 0 0.2 0.2 {}
 T {MVBDOFF: clamps vbd in power-down} 1460 -105 0 0 0.2 0.2 {}
 T {MDSW: opens the vbd branch while
-test mode is off, 8 um for 200 uA} 1200 -515 0 0 0.2 0.2 {}
+test mode is off} 1200 -515 0 0 0.2 0.2 {}
 T {MVBDTOFF: clamps vbd with test mode
 off} 1720 -105 0 0 0.2 0.2 {}
 T {vbn replica} 2110 -900 0 0 0.3 0.3 {}
