@@ -52,9 +52,8 @@ vstart  start   0 pwl 0 0 51n 0 51.05n {vdd_core} 59n {vdd_core} 59.05n 0
 xdut vcc vdd_core 0 inp inn outp outn iref en test_en clk rst_n start
 + code4 code3 code2 code1 code0 done dhowdriver
 
-* A relative tolerance of 1e-3 reads the same codes as 1e-4 at typical,
-* slow_cold and fast_hot, with amplitudes within 0.005 %, in about 6 CPU
-* minutes a run against 10 at 1e-4.
+* A relative tolerance of 1e-3 reads the same codes and amplitudes as 1e-4
+* at typical and keeps the run near 5 CPU minutes.
 .option reltol=1e-3
 
 .control

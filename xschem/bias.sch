@@ -182,8 +182,8 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1150 -150 0 0 {name=MD
-l=8u
-w=8u
+l=2u
+w=2u
 ng=1
 m=10
 model=sg13_hv_nmos
@@ -887,9 +887,8 @@ T {RQ3E: 300: same 0.3 V as RREFE} 815 -222 0 0 0.2 0.2 {}
 T {MPD: one unit: 100 uA} 1200 -780 0 0 0.2 0.2 {}
 T {RDD: 12k lifts MPD drain to match
 MP0} 1185 -322 0 0 0.2 0.2 {}
-T {MD: ten 8/8 um units at 10 uA, the
-unit of the ladder and replica sinks,
-so their ratio holds at every corner} 1200 -105 0 0 0.2 0.2 {}
+T {MD: ten detector sink units at 10 uA
+each} 1200 -105 0 0 0.2 0.2 {}
 T {MVBDOFF: clamps vbd in power-down} 1460 -105 0 0 0.2 0.2 {}
 T {MDSW: opens the vbd branch while
 test mode is off} 1200 -515 0 0 0.2 0.2 {}

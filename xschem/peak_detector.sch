@@ -186,8 +186,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {20 units of 2/2 um, about 200 uA:
-slews bp down 100 mV/ns when vb and ap
+T {20 vbd units, 200 uA: slews bp
+down 100 mV/ns when vb and ap
 rise at power-up} -1330 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -760 -240 0 0 {name=CCp
 model=cap_cmim
@@ -259,8 +259,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {20 units of 2/2 um, about 200 uA:
-slews bn down 100 mV/ns when vb and an
+T {20 vbd units, 200 uA: slews bn
+down 100 mV/ns when vb and an
 rise at power-up} 1180 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 760 -240 0 1 {name=CCn
 model=cap_cmim
@@ -304,7 +304,7 @@ spiceprefix=X
 }
 T {2 x 2 pF hold, 1.3 ns
 settling time constant
-at the ladder's 80 uA} -200 120 0 0 0.2 0.2 {}
+at the ladder's 83 uA} -200 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 40 0 0 {name=MXP
 l=0.45u
 w=2u
@@ -327,15 +327,14 @@ removes 130 mV in 5 ns} 180 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -240 0 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
 T {wire load
 det_pk} -225 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1720 -150 0 0 {name=QR[9:0]
+C {sg13g2_pr/npn13G2.sym} 1720 -150 0 0 {name=QR[15:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-T {10 instances at 4.8 times the
-current density: a Vt ln 4.8
-PTAT offset, centred on the
-law's drift at 0.5 and 1.0 Vppd} 1760 -300 0 0 0.2 0.2 {}
+T {16 instances at 3 times the
+current density: Vt ln 3
+PTAT offset} 1760 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 270 0 0 {name=RAR[2:0]
 w=1e-6
 l=19.21e-6
@@ -363,7 +362,7 @@ m=1
 spiceprefix=X
 }
 T {3 x 2 pF, same time
-constant at 120 uA} 1855 30 0 0 0.2 0.2 {}
+constant at 124 uA} 1855 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2020 0 0 0 {name=MXR
 l=0.45u
 w=2u
@@ -391,7 +390,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {12 square 64 um2 sinks, 120 uA,
+T {12 square 64 um2 sinks, 124 uA,
 1.5 times the ladder,
 0.9 mV Vth sigma each} 2200 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2320 -10 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}

@@ -94,7 +94,7 @@ C {ipin.sym} 2940 480 0 0 {name=p16 lab=det_ref}
 C {opin.sym} 3280 480 0 0 {name=p17 lab=ref}
 C {sg13g2_pr/rppd.sym} 120 0 3 0 {name=R0
 w=8e-6
-l=29.63e-6
+l=24.09e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -102,7 +102,7 @@ b=0
 m=1
 }
 T {R0: fixed part of every threshold,
-0.97 kohm at 80 uA,
+0.79 kohm at 83 uA,
 fitted to the detector law} 20 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 240 110 0 0 {name=CF
 model=cap_cmim
@@ -117,6 +117,71 @@ hold ripple cut to 15 %} 40 170 0 0 0.2 0.2 {}
 C {lab_wire.sym} 520 0 0 0 {name=l1 sig_type=std_logic lab=t0}
 C {sg13g2_pr/rppd.sym} 720 0 3 0 {name=R[1..5]
 w=8e-6
+l=2.03e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+T {steps 1 to 5, 74.6 ohm,
+from the detector law} 640 40 0 0 0.2 0.2 {}
+C {lab_wire.sym} 600 0 0 1 {name=l2 sig_type=std_logic lab=t[0..4]}
+C {lab_wire.sym} 840 0 0 0 {name=l3 sig_type=std_logic lab=t[1..5]}
+C {sg13g2_pr/rppd.sym} 1020 0 3 0 {name=R6
+w=8e-6
+l=2.08e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+T {step 6, 76.2 ohm,
+from the detector law} 940 40 0 0 0.2 0.2 {}
+C {lab_wire.sym} 900 0 0 1 {name=l4 sig_type=std_logic lab=t5}
+C {lab_wire.sym} 1140 0 0 0 {name=l5 sig_type=std_logic lab=t6}
+C {sg13g2_pr/rppd.sym} 1320 0 3 0 {name=R[7..11]
+w=8e-6
+l=2.11e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+T {steps 7 to 11, 77.2 ohm,
+from the detector law} 1240 40 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1200 0 0 1 {name=l6 sig_type=std_logic lab=t[6..10]}
+C {lab_wire.sym} 1440 0 0 0 {name=l7 sig_type=std_logic lab=t[7..11]}
+C {sg13g2_pr/rppd.sym} 1620 0 3 0 {name=R12
+w=8e-6
+l=2.12e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+T {step 12, 77.5 ohm,
+from the detector law} 1540 40 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1500 0 0 1 {name=l8 sig_type=std_logic lab=t11}
+C {lab_wire.sym} 1740 0 0 0 {name=l9 sig_type=std_logic lab=t12}
+C {sg13g2_pr/rppd.sym} 1920 0 3 0 {name=R[13..21]
+w=8e-6
+l=2.17e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+T {steps 13 to 21, 79.2 ohm,
+from the detector law} 1840 40 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1800 0 0 1 {name=l10 sig_type=std_logic lab=t[12..20]}
+C {lab_wire.sym} 2040 0 0 0 {name=l11 sig_type=std_logic lab=t[13..21]}
+C {sg13g2_pr/rppd.sym} 2220 0 3 0 {name=R22
+w=8e-6
 l=2.15e-6
 model=rppd
 body=gnd
@@ -124,85 +189,20 @@ spiceprefix=X
 b=0
 m=1
 }
-T {steps 1 to 5, 78.6 ohm,
-from the detector law} 640 40 0 0 0.2 0.2 {}
-C {lab_wire.sym} 600 0 0 1 {name=l2 sig_type=std_logic lab=t[0..4]}
-C {lab_wire.sym} 840 0 0 0 {name=l3 sig_type=std_logic lab=t[1..5]}
-C {sg13g2_pr/rppd.sym} 1020 0 3 0 {name=R6
-w=8e-6
-l=2.2e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1
-}
-T {step 6, 80.2 ohm,
-from the detector law} 940 40 0 0 0.2 0.2 {}
-C {lab_wire.sym} 900 0 0 1 {name=l4 sig_type=std_logic lab=t5}
-C {lab_wire.sym} 1140 0 0 0 {name=l5 sig_type=std_logic lab=t6}
-C {sg13g2_pr/rppd.sym} 1320 0 3 0 {name=R[7..11]
-w=8e-6
-l=2.23e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1
-}
-T {steps 7 to 11, 81.2 ohm,
-from the detector law} 1240 40 0 0 0.2 0.2 {}
-C {lab_wire.sym} 1200 0 0 1 {name=l6 sig_type=std_logic lab=t[6..10]}
-C {lab_wire.sym} 1440 0 0 0 {name=l7 sig_type=std_logic lab=t[7..11]}
-C {sg13g2_pr/rppd.sym} 1620 0 3 0 {name=R12
-w=8e-6
-l=2.24e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1
-}
-T {step 12, 81.5 ohm,
-from the detector law} 1540 40 0 0 0.2 0.2 {}
-C {lab_wire.sym} 1500 0 0 1 {name=l8 sig_type=std_logic lab=t11}
-C {lab_wire.sym} 1740 0 0 0 {name=l9 sig_type=std_logic lab=t12}
-C {sg13g2_pr/rppd.sym} 1920 0 3 0 {name=R[13..21]
-w=8e-6
-l=2.29e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1
-}
-T {steps 13 to 21, 83.1 ohm,
-from the detector law} 1840 40 0 0 0.2 0.2 {}
-C {lab_wire.sym} 1800 0 0 1 {name=l10 sig_type=std_logic lab=t[12..20]}
-C {lab_wire.sym} 2040 0 0 0 {name=l11 sig_type=std_logic lab=t[13..21]}
-C {sg13g2_pr/rppd.sym} 2220 0 3 0 {name=R22
-w=8e-6
-l=2.27e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1
-}
-T {step 22, 82.5 ohm,
+T {step 22, 78.5 ohm,
 from the detector law} 2140 40 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2100 0 0 1 {name=l12 sig_type=std_logic lab=t21}
 C {lab_wire.sym} 2340 0 0 0 {name=l13 sig_type=std_logic lab=t22}
 C {sg13g2_pr/rppd.sym} 2520 0 3 0 {name=R[23..31]
 w=8e-6
-l=2.25e-6
+l=2.13e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1
 }
-T {steps 23 to 31, 81.8 ohm,
+T {steps 23 to 31, 77.9 ohm,
 from the detector law} 2440 40 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2400 0 0 1 {name=l14 sig_type=std_logic lab=t[22..30]}
 C {lab_wire.sym} 2640 0 0 0 {name=l15 sig_type=std_logic lab=t[23..31]}
@@ -226,7 +226,7 @@ T {RL: short link to
 the comparator input} 2840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3080 480 3 0 {name=RREF
 w=8e-6
-l=65.15e-6
+l=62e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -246,7 +246,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {level 0, 32 switches on b0,
-carry 80 uA, off the signal path} 540 620 0 0 0.2 0.2 {}
+carry 83 uA, off the signal path} 540 620 0 0 0.2 0.2 {}
 C {lab_wire.sym} 660 380 0 1 {name=l17 sig_type=std_logic lab=t[0..31]}
 C {lab_pin.sym} 580 480 0 0 {name=l18 sig_type=std_logic lab=16*(bb0,b0)}
 C {lab_pin.sym} 700 530 0 1 {name=l19 sig_type=std_logic lab=gnd}
@@ -260,7 +260,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {level 1, 16 switches on b1,
-carry 80 uA, off the signal path} 840 620 0 0 0.2 0.2 {}
+carry 83 uA, off the signal path} 840 620 0 0 0.2 0.2 {}
 C {lab_wire.sym} 960 380 0 1 {name=l21 sig_type=std_logic lab=m1_[0..15]}
 C {lab_pin.sym} 880 480 0 0 {name=l22 sig_type=std_logic lab=8*(bb1,b1)}
 C {lab_pin.sym} 1000 530 0 1 {name=l23 sig_type=std_logic lab=gnd}
@@ -274,7 +274,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {level 2, 8 switches on b2,
-carry 80 uA, off the signal path} 1140 620 0 0 0.2 0.2 {}
+carry 83 uA, off the signal path} 1140 620 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1260 380 0 1 {name=l25 sig_type=std_logic lab=m2_[0..7]}
 C {lab_pin.sym} 1180 480 0 0 {name=l26 sig_type=std_logic lab=4*(bb2,b2)}
 C {lab_pin.sym} 1300 530 0 1 {name=l27 sig_type=std_logic lab=gnd}
@@ -288,7 +288,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {level 3, 4 switches on b3,
-carry 80 uA, off the signal path} 1440 620 0 0 0.2 0.2 {}
+carry 83 uA, off the signal path} 1440 620 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1560 380 0 1 {name=l29 sig_type=std_logic lab=m3_[0..3]}
 C {lab_pin.sym} 1480 480 0 0 {name=l30 sig_type=std_logic lab=2*(bb3,b3)}
 C {lab_pin.sym} 1600 530 0 1 {name=l31 sig_type=std_logic lab=gnd}
@@ -302,7 +302,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {level 4, 2 switches on b4,
-carry 80 uA, off the signal path} 1740 620 0 0 0.2 0.2 {}
+carry 83 uA, off the signal path} 1740 620 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1860 380 0 1 {name=l33 sig_type=std_logic lab=m4_[0..1]}
 C {lab_pin.sym} 1780 480 0 0 {name=l34 sig_type=std_logic lab=bb4,b4}
 C {lab_pin.sym} 1900 530 0 1 {name=l35 sig_type=std_logic lab=gnd}
@@ -315,5 +315,5 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {MK[7:0]: 8 square 64 um2 sinks, 80 uA,
+T {MK[7:0]: 8 square 64 um2 sinks, 83 uA,
 also the hold current of det_pk} 2320 720 0 0 0.2 0.2 {}

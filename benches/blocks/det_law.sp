@@ -11,7 +11,7 @@
 vvcc    vcc      0 pwl 0 0 10n {vdd}
 vcore   vdd_core 0 pwl 0 0 10n {vdd_core}
 ivbd    vcc vbd 10u
-xvbd    vbd vbd 0 0 sg13_hv_nmos w=8u l=8u ng=1 m=1
+xvbd    vbd vbd 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 
 * output stand-in: 25 ohm per side at vcc - 0.5 V, amplitude steps every 200 ns
 * after the settling time

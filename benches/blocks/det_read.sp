@@ -14,7 +14,7 @@
 vvcc    vcc      0 {vdd}
 vcore   vdd_core 0 {vdd_core}
 ivbd    vcc vbd 10u
-xvbd    vbd vbd 0 0 sg13_hv_nmos w=8u l=8u ng=1 m=1
+xvbd    vbd vbd 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 
 * output stand-in: 25 ohm per side at vcc - 0.5 V, 0.5, 1.0, then 0.5 Vppd
 vamp    amp  0 pwl 0 0.125 290n 0.125 292n 0.25 540n 0.25 542n 0.125
