@@ -148,9 +148,14 @@ the crossed corners that cover them are given in Section 10.
 The table gives the specification's limits and the project's own rows, the
 typical corner (tt, 3.3 V, 27 C) and the worst case over the sign-off
 corners, temperatures and mismatch samples, all from the whole sign-off run
-of .ci/run on a clean clone of revision bd9b867. The signal chain runs with
-the output stage extracted, and the test-mode readings run the whole block,
-output stage extracted, with the sequencer acting.
+of .ci/run on a clean clone of revision bd9b867, whose signal path is the
+present one. The test-mode readings and the S-parameters at typ and -20 C
+come from the whole sign-off run in the work tree on revision 7651cbf, whose
+signal path and detector are the present ones, because revision bd9b867
+also held a detector change that is not part of this revision (Section 5.4).
+The signal chain runs with the output stage extracted, and the test-mode
+readings run the whole block, output stage extracted, with the sequencer
+acting.
 
 .. list-table::
    :header-rows: 1
@@ -234,11 +239,11 @@ output stage extracted, with the sequencer acting.
    * - Swing reading at 0.5 Vppd, 250 MHz
      - within 10 %
      - 0.75 %
-     - 0.84 % (fast_hot); 5.41 % (typ, mismatch sample 1 of 8)
+     - 6.76 % (slow_cold); 6.90 % (typ, mismatch sample 4 of 8)
    * - Swing reading at 1.0 Vppd, 250 MHz
      - within 10 %
      - 0.20 %
-     - 2.92 % (fast_hot); 3.47 % (typ, mismatch sample 8 of 8)
+     - 5.47 % (slow_cold); 3.47 % (typ, mismatch sample 8 of 8)
    * - Swing readings with the probe-card load
      - within 10 %
      - 0.75 %, 0.20 %
@@ -595,7 +600,7 @@ no auto-zero.
      - 3.1 % (half an LSB)
    * - detector law over corners and temperature
      - 1.0 %
-     - centred, every corner reads the typical code (Section 5.4)
+     - about 4 % (slow_cold one code high)
    * - mismatch, 3 sigma (peak against replica, ladder current, comparator)
      - 3.5 %
      - 5.2 % from the per-device budget (1.7 mV sigma)
@@ -656,36 +661,23 @@ revision a950bf0.
 5.4 Readings at the corners
 ---------------------------
 
-The thresholds' corner and temperature terms are centred so that the three
-sign-off corners read the typical codes at 0.5 and 1.0 Vppd. The vbd diode
-is drawn from the same 8/8 um unit as the ladder and replica sinks, which
-holds the ladder current ratio at 0.803 to 0.804 over the corners where the
-2/2 um diode gave 0.800 to 0.852 and moved every threshold by about 3 %. The
-replica runs from 10 instances at 4.8 times the peak devices' current
-density, so its larger Vt ln part shares the detector law's temperature
-drift between 0.5 and 1.0 Vppd. R0 is 0.97 kohm and every ladder step 5.1 %
-longer for the 80 uA of the matched sinks. The vbd branch runs at 200 uA so
-the first reading after test_en settles at slow_cold. Without mismatch every
-corner reads codes 5, 21 and 5 (testmode, sign-off run of .ci/run on
-revision bd9b867: errors of 0.75 %, 0.63 % and 0.84 % at 0.5 Vppd and
-0.20 %, 0.66 % and 2.92 % at 1.0 Vppd at typ, slow_cold and
-fast_hot).
+The readings are those of the earlier detector. Without mismatch 0.5 Vppd
+reads code 5 at typ, one code high at slow_cold (6.76 %) and within 0.84 %
+at fast_hot (testmode, whole sign-off run in the work tree on revision
+7651cbf, whose detector is the present one). A centring of the thresholds'
+corner and temperature terms was built and reads codes 5, 21 and 5 at every
+corner, with eight mismatch samples at slow_cold and fast_hot within -7.04
+and +6.80 %. It is not part of this revision, because with it the sparam
+bench found no operating point at typ and -20 C and the startup bench
+stopped at typ, 3.465 V and 85 C (timestep too small at the bias block's
+reference HBT), so the corner sampling target is not part of it either.
 
-The sign-off samples mismatch at typ only, so make swing-samples reads eight
-mismatch samples at slow_cold and at fast_hot. The table below is generated
-by it. Its runs were made on a work tree whose signal path was still that of
-revision d8b9fd4 and whose detector is the present one (revision ff0f940), so
-it was not run again on the present signal path. Every reading lies within
-10 %, the worst at -7.04 % (fast_hot, sample 1, 1.0 Vppd) and +6.80 %
-(fast_hot, sample 6, 0.5 Vppd). Before the centring, one sample at slow_cold
-read 0.5 Vppd as code 3 (-11.6 %), which the faster vbd branch removed.
-
-.. include:: swing_samples.rst
-
-The test-mode decks run at reltol 1e-3. At slow_cold and fast_hot both 1e-3
-and 1e-4 read codes 5, 21 and 5 with amplitudes within 0.002 %, and a run
-took 321 to 374 CPU seconds at 1e-3 against 572 to 616 at 1e-4, over the
-6 CPU minutes that the sign-off budget gives the bench, so 1e-3 stays.
+The test-mode decks run at reltol 1e-3. On that centred detector at
+slow_cold and fast_hot both 1e-3 and 1e-4 read codes 5, 21 and 5 with
+amplitudes within 0.002 %, and a run took 321 to 374 CPU seconds at 1e-3
+against 572 to 616 at 1e-4, over the 6 CPU minutes that the sign-off budget
+gives the bench, so 1e-3 stays. It was not checked again on the present
+detector.
 
 6 Sequencer
 ===========

@@ -313,12 +313,11 @@ signoff/pending with its reason. No limit was eased.
        (-5.5 %) against code 5 at typ, and mismatch at the process corners
        reached about 13 %, while the sign-off samples mismatch at typ only.
      - moderate
-     - vbd diode drawn from the sinks' 8/8 um unit, replica of 10
-       instances, ladder refitted, vbd branch at 200 uA. Every corner reads
-       codes 5, 21 and 5; the eight samples at slow_cold and fast_hot read
-       within -7.04 and +6.80 %.
-     - testmode at every corner; make swing-samples (eight samples at
-       slow_cold and fast_hot, recorded in the datasheet)
+     - Not fixed in this revision. A centring (vbd diode from the sinks'
+       8/8 um unit, replica of 10 instances, ladder refitted, vbd branch at
+       200 uA) read every corner alike, but broke the operating point of
+       sparam at typ and -20 C and of startup at typ, 3.465 V and 85 C.
+     - testmode at every corner
    * - R4-3
      - Output offset 59 mV sigma over 30 samples, 157 mV in the eight
        sign-off seeds, so about 180 mV could reach the modulator's bias.
@@ -355,8 +354,8 @@ signoff/pending with its reason. No limit was eased.
    * - R4-7
      - The test-mode decks run at reltol 1e-3, checked at typ only.
      - minor
-     - Checked at slow_cold and fast_hot against 1e-4 (datasheet,
-       Section 5).
+     - Checked at slow_cold and fast_hot against 1e-4 on the centred
+       detector of R4-2 (same codes, 0.002 %); not again on the present one.
      - testmode at the three corners
    * - R4-8
      - gnuplot's enhanced text turned corner names into subscripts;

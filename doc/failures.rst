@@ -616,28 +616,22 @@ turns each tail's Vbe mismatch into about 2.6 % of its current, are left
 for its redraw. Runs: operating points over 24 seeds on edited copies, then
 the offset bench.
 
-8.6 Ladder current ratio over process
--------------------------------------
+8.6 Reading centring broke two operating points
+-----------------------------------------------
 
-The 2/2 um vbd diode against the 8/8 um ladder and replica sinks gave a
+The 2/2 um vbd diode against the 8/8 um ladder and replica sinks gives a
 current ratio of 0.800 at slow_cold, 0.827 at typical and 0.852 at fast_hot,
-which moved every threshold by about 3 % and read 0.5 Vppd a code high at
-slow_cold and a code low at fast_hot. The diode is now drawn from the same
-8/8 um unit, and the ratio stays at 0.803 to 0.804. The replica's PTAT offset
-was then centred with 10 instances at 4.8 times the peak devices' current
-density, and the ladder refitted. Runs: testmode at the three corners.
+which moves every threshold by about 3 %. Drawing the diode from the same
+8/8 um unit (ratio 0.803 to 0.804), with a replica of 10 instances, a
+refitted ladder and the vbd branch at 200 uA, read every corner alike. In
+the whole sign-off run of .ci/run on revision bd9b867 that change left the
+sparam bench at typ and -20 C without an operating point (gmin and source
+stepping failed and the transient start did not end in 30 minutes) and
+stopped startup at typ, 3.465 V and 85 C with a timestep too small at the
+bias block's reference HBT xqhref. It was taken out again. Runs: sparam and
+startup in the sign-off run of .ci/run on revision bd9b867.
 
-8.7 First reading at slow_cold
-------------------------------
-
-With ten 8/8 um units on vbd the line settled about 40 ns later at
-slow_cold, and the first reading after test_en saw two trials 4.0 and
-0.66 mV low against the third reading, so one of eight samples read
-0.5 Vppd as code 3 (-11.6 %). The vbd branch now runs at 200 uA with the
-same thresholds, and the two trials lie 1.5 and 0.27 mV low. Runs: make
-swing-samples at slow_cold.
-
-8.8 Breakdown while the bias starts
+8.7 Breakdown while the bias starts
 -----------------------------------
 
 Tracking every HBT's Vce through the startup bench showed 3.51 V at

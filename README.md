@@ -21,7 +21,11 @@ real-number SystemVerilog model fitted to the transistors at each corner.
 ## Results
 
 The figures below come from the whole sign-off run of `.ci/run` on a clean
-clone of revision bd9b867. The output stage is drawn, and every figure of
+clone of revision bd9b867, whose signal path is the present one. The
+test-mode readings and the S-parameters at typ and -20 C come from the whole
+sign-off run in the work tree on revision 7651cbf, whose signal path and
+detector are the present ones, because bd9b867 also held a detector change
+that is not part of this revision. The output stage is drawn, and every figure of
 the signal chain is taken with its capacitance-only extraction inside the
 otherwise schematic chain (extracted); the test-mode readings run the whole
 block with the extracted output stage and the sequencer acting. The model's
@@ -52,9 +56,9 @@ samples where the row names them.
 | PRBS7 eye height, 28 Gb/s, 0.25 Vppd in | at least 0.5 V | 1.12 V | 1.04 V | slow_cold | extracted |
 | Bias settling | at most 200 ns | 21.5 ns | 24.8 ns | slow_cold | extracted |
 | Power-down vcc current | at most 100 uA | 2.79 uA | 2.85 uA | fast_hot | extracted |
-| Swing reading at 0.5 Vppd | within 10 % | 0.75 % | 0.84 % | fast_hot | extracted |
-| Swing reading at 1.0 Vppd | within 10 % | 0.20 % | 2.92 % | fast_hot | extracted |
-| Swing reading at 0.5 Vppd, 8 mismatch samples | within 10 % | | 5.41 % | typ, sample 1 | extracted |
+| Swing reading at 0.5 Vppd | within 10 % | 0.75 % | 6.76 % | slow_cold | extracted |
+| Swing reading at 1.0 Vppd | within 10 % | 0.20 % | 5.47 % | slow_cold | extracted |
+| Swing reading at 0.5 Vppd, 8 mismatch samples | within 10 % | | 6.90 % | typ, sample 4 | extracted |
 | Swing reading at 1.0 Vppd, 8 mismatch samples | within 10 % | | 3.47 % | typ, sample 8 | extracted |
 | Swing reading, probe-card load | within 10 % | 0.75 %, 0.20 % | | typical only | extracted |
 | Model 1 dB compression swing against the chain | within 0.5 dB | 0.03 dB | | typical only | model and extracted |
@@ -103,9 +107,7 @@ make check    # builds, then runs the project's own tests (last line: N passed, 
 `make build` makes the netlists, the sequencer image and the output stage's
 layout (build/layout/output_stage.gds, never committed). Longer runs are make
 targets whose results are recorded in the datasheet: `make offset-spread`
-(the output offset over 30 mismatch samples), `make swing-samples` (the
-swing readings of eight mismatch samples at slow_cold and fast_hot),
-`make signal-offset`
+(the output offset over 30 mismatch samples), `make signal-offset`
 (THD and offset over 30 mismatch samples), `make signal-density` (resistor
 current densities at fast_hot), `make signal-crossings` (each block's bench at
 the crossed corners), `make transfer` (the swing-reading transfer curve),
