@@ -2,8 +2,8 @@
 
 dhowdriver is a linear differential modulator driver for the transmit lane of a
 coherent optical link, built in IHP SG13G2 with npn13G2 HBTs on a 3.3 V supply.
-It drives a 100 ohm differential modulator with 15.6 dB of gain and a bandwidth
-of 29 GHz at typical (22 GHz at the slow corner and 85 C), with its output
+It drives a 100 ohm differential modulator with 15.0 dB of gain and a bandwidth
+of 47.2 GHz at typical (24.3 GHz at slow_cold and 85 C), with its output
 stage extracted. A test mode, in which an on-chip peak detector and a
 successive-approximation sequencer report the output swing as a 5-bit code,
 serves the wafer-sort tester. It is delivered as a hard block, with a
