@@ -120,18 +120,64 @@ proc pads_vppd {plot raw target} {
     }]
     set vppd [expr {[tcl::mathfunc::max {*}$swing] - [tcl::mathfunc::min {*}$swing]}]
     if {$vppd < $target * (1 - $pads_below) || $vppd > $target * (1 + $pads_above)} {
-        error [format "the pads see %.4g Vppd, not the %.4g Vppd of full swing" $vppd $target]
+        error [format "the pads see %.4g Vppd, not the %.4g Vppd of full swing in %s" $vppd $target [file tail $raw]]
     }
     return $vppd
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# The worse of two {device volts seconds raw} results, the first of equal ones.
+proc worse_of {first second} {
+    if {$first eq {} || ($second ne {} && [lindex $second 1] > [lindex $first 1])} {
+        return $second
+    }
+    return $first
+}
+
+# One raw file judged as {worst worst_off pads}, each result with the file's
+# name appended.
+proc judge_run {devices raw options} {
+    set wanted {}
+    foreach device $devices {
+        foreach node [lrange $device 1 3] {
+            lappend wanted [node_vector $node]
+        }
+    }
+    if {[dict get $options -pads] ne ""} {
+        lappend wanted [node_vector inp] [node_vector inn]
+    }
+    if {[dict get $options -enable] ne ""} {
+        lappend wanted [node_vector [dict get $options -enable]]
+    }
+    set plot [rawfile::read_plot $raw "Transient Analysis" $wanted]
+
+    set pads {}
+    if {[dict get $options -pads] ne ""} {
+        set pads [pads_vppd $plot $raw [dict get $options -pads]]
+    }
+    set powerdown {}
+    if {[dict get $options -enable] ne ""} {
+        set powerdown [powerdown_flags $plot [dict get $options -enable] $raw]
+    }
+    lassign [largest_vce $devices $plot $raw $powerdown] worst worst_off
+    set name [file tail $raw]
+    if {$worst_off ne {}} {
+        lappend worst_off $name
+    }
+    return [list [linsert $worst end $name] $worst_off $pads]
 }
 
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
-# vce_figures.tcl [-raw FILE] [-pads VPPD] [-enable NODE] [FOLDER]
+# vce_figures.tcl [-raw FILE]... [-pads VPPD] [-enable NODE] [FOLDER]
+# Every -raw file is judged, and the worst over all of them is taken.
 proc parse_options {arguments} {
-    set options [dict create -raw fullswing.raw -pads {} -enable {}]
+    set options [dict create -raw {} -pads {} -enable {}]
     while {[string match -* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option value]
         if {![dict exists $options $option]} {
@@ -140,7 +186,17 @@ proc parse_options {arguments} {
         if {$value eq ""} {
             error "$option needs a value"
         }
-        dict set options $option $value
+        if {$option eq "-raw"} {
+            if {$value in [dict get $options -raw]} {
+                error "$value is given twice"
+            }
+            dict lappend options -raw $value
+        } else {
+            dict set options $option $value
+        }
+    }
+    if {[dict get $options -raw] eq {}} {
+        dict set options -raw fullswing.raw
     }
     if {[dict get $options -pads] ne ""} {
         dict set options -pads [figures::number [dict get $options -pads] "-pads"]
@@ -154,46 +210,48 @@ if {[info script] eq $::argv0} {
         set folder [figures::run_folder $arguments]
         set deck [figures::input_file $folder run.sp]
         figures::input_file $folder cells.spice
-        set raw [figures::input_file $folder [dict get $options -raw]]
+        set raws [lmap name [dict get $options -raw] {figures::input_file $folder $name}]
 
         set devices [hbt_devices $deck [pwd]]
-        set wanted {}
-        foreach device $devices {
-            foreach node [lrange $device 1 3] {
-                lappend wanted [node_vector $node]
-            }
+        set worst {}
+        set worst_off {}
+        set runs {}
+        foreach raw $raws {
+            lassign [judge_run $devices $raw $options] run_worst run_off pads
+            set worst [worse_of $worst $run_worst]
+            set worst_off [worse_of $worst_off $run_off]
+            lappend runs $run_worst $pads
         }
-        if {[dict get $options -pads] ne ""} {
-            lappend wanted [node_vector inp] [node_vector inn]
+        if {[dict get $options -enable] ne "" && $worst_off eq {}} {
+            error "no HBT is off with its base at its emitter while [dict get $options -enable] is low"
         }
-        if {[dict get $options -enable] ne ""} {
-            lappend wanted [node_vector [dict get $options -enable]]
-        }
-        set plot [rawfile::read_plot $raw "Transient Analysis" $wanted]
 
         set figures {}
         if {[dict get $options -pads] ne ""} {
-            lappend figures pads_vppd [pads_vppd $plot $raw [dict get $options -pads]]
+            set least [tcl::mathfunc::min {*}[lmap {run pads} $runs {set pads}]]
+            lappend figures pads_vppd $least
         }
-        set powerdown {}
+        lappend figures vce_max_v [lindex $worst 1]
         if {[dict get $options -enable] ne ""} {
-            set powerdown [powerdown_flags $plot [dict get $options -enable] $raw]
-        }
-        lassign [largest_vce $devices $plot $raw $powerdown] worst worst_off
-        lassign $worst path vce time
-        lappend figures vce_max_v $vce
-        if {[dict get $options -enable] ne ""} {
-            if {$worst_off eq {}} {
-                error "no HBT is off with its base at its emitter while [dict get $options -enable] is low"
-            }
             lappend figures vcb_off_max_v [lindex $worst_off 1]
         }
-
         figures::print $figures
-        puts [format "worst HBT: %s at %.4f V, %.4g ns, of %d HBTs" $path $vce [expr {$time * 1e9}] [llength $devices]]
+
+        set several [expr {[llength $raws] > 1}]
+        lassign $worst path vce time raw
+        puts [format "worst HBT: %s at %.4f V, %.4g ns, of %d HBTs%s" $path $vce [expr {$time * 1e9}] \
+            [llength $devices] [expr {$several ? " in $raw" : ""}]]
         if {$worst_off ne {}} {
-            lassign $worst_off path vcb time
-            puts [format "worst HBT off in power-down: %s at %.4f V collector to base, %.4g ns" $path $vcb [expr {$time * 1e9}]]
+            lassign $worst_off path vcb time raw
+            puts [format "worst HBT off in power-down: %s at %.4f V collector to base, %.4g ns%s" $path $vcb \
+                [expr {$time * 1e9}] [expr {$several ? " in $raw" : ""}]]
+        }
+        if {$several} {
+            foreach {run pads} $runs {
+                lassign $run path vce time raw
+                set drive [expr {$pads eq {} ? "" : [format ", pads %.4f Vppd" $pads]}]
+                puts [format "run %s: %s at %.4f V, %.4g ns%s" $raw $path $vce [expr {$time * 1e9}] $drive]
+            }
         }
     }
 }

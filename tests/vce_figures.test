@@ -263,6 +263,65 @@ test vce-4.11 {instance with the wrong number of nodes} -body {
 } -result refused
 
 # ------------------------------------------------------------------------------
+# Several runs
+# ------------------------------------------------------------------------------
+
+# A second run of the same circuit in the folder, written to raw, with each
+# {old new} edit applied to the deck.
+proc second_run {folder raw {edits {}}} {
+    set deck [testing::read [testing::case_file vce_two_level.sp]]
+    foreach {old new} [list "write fullswing.raw" "write $raw" {*}$edits] {
+        if {[string first $old $deck] < 0} {
+            error "$old is not in the deck"
+        }
+        set deck [string map [list $old $new] $deck]
+    }
+    set path [file join $folder second.sp]
+    testing::write $path $deck
+    testing::ngspice $path $folder
+}
+
+# xqtop reaches 1.7 V in the second run against 1.4 V in the first.
+test vce-6.1 {worst HBT in the second run} -body {
+    set folder [run_folder second_worse]
+    second_run $folder test.raw {"1n 1.6" "1n 1.9"}
+    set figures [vce_figures $folder {-raw fullswing.raw -raw test.raw -pads 0.5}]
+    list [testing::misses $figures {vce_max_v 1.7 1e-6 pads_vppd 0.5 1e-6}] [dict get $figures worst]
+} -result {{} {worst HBT: xqtop at 1.7000 V, 1 ns, of 3 HBTs in test.raw}}
+
+# The same two runs in the other order, and a second run whose xqtop stops
+# at 1.2 V, so xqtop's 1.4 V of the first run stays the worst.
+test vce-6.2 {worst HBT in the first run} -body {
+    set folder [run_folder first_worse]
+    second_run $folder test.raw {"1n 1.6" "1n 1.9"}
+    second_run $folder lower.raw {"1n 1.6" "1n 1.4"}
+    list [dict get [vce_figures $folder {-raw test.raw -raw fullswing.raw}] worst] \
+         [dict get [vce_figures $folder {-raw fullswing.raw -raw lower.raw}] worst]
+} -result {{worst HBT: xqtop at 1.7000 V, 1 ns, of 3 HBTs in test.raw} {worst HBT: xqtop at 1.4000 V, 1 ns, of 3 HBTs in fullswing.raw}}
+
+test vce-6.3 {one line for each run} -body {
+    set folder [run_folder each_run]
+    second_run $folder test.raw {"1n 1.6" "1n 1.9"}
+    lassign [testing::run_script vce_figures.tcl [list -raw fullswing.raw -raw test.raw -pads 0.5 $folder]] exit_status printed
+    regexp -all -inline -line {^run .*$} $printed
+} -result {{run fullswing.raw: xqtop at 1.4000 V, 1 ns, pads 0.5000 Vppd} {run test.raw: xqtop at 1.7000 V, 1 ns, pads 0.5000 Vppd}}
+
+# The second run's pads swing 0.4 Vppd, so it is not at full swing.
+test vce-6.4 {second run below full swing} -body {
+    set folder [run_folder second_low]
+    second_run $folder test.raw {"0.5n 3.425" "0.5n 3.375" "1.5n 3.175" "1.5n 3.225"}
+    testing::refusal vce_figures.tcl [list -raw fullswing.raw -raw test.raw -pads 0.5 $folder] {pads see 0.4 Vppd, not the 0.5 Vppd of full swing in test.raw}
+} -result refused
+
+test vce-6.5 {second run missing} -body {
+    testing::refusal vce_figures.tcl [list -raw fullswing.raw -raw test.raw [run_folder second_missing]] {test.raw is missing}
+} -result refused
+
+test vce-6.6 {run given twice} -body {
+    testing::refusal vce_figures.tcl [list -raw fullswing.raw -raw fullswing.raw [run_folder twice_given]] {fullswing.raw is given twice}
+} -result refused
+
+# ------------------------------------------------------------------------------
 # Deck reading
 # ------------------------------------------------------------------------------
 
