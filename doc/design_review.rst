@@ -370,3 +370,9 @@ signoff/pending with its reason. No limit was eased.
      - .DEFAULT_GOAL set to all, which builds every view and prints the
        typical table.
      - makefile.test (default goal all, and a fragment-first case)
+   * - R4-10
+     - In test mode at full swing the detector's input buffers reach 1.79 V
+       collector-emitter (fast_hot, -20 C); fullswing held test_en low.
+     - serious
+     - Buffer collectors tapped from a 1.5/1 kohm divider to their output.
+     - fullswing, test mode on (row breakdown)

@@ -331,6 +331,27 @@ exists and only the solver missed it. The bench now ramps both supplies over
 and reads 83.0 mV at 100 mV there (81.2 mV at typ). Runs: det_law at ff with
 wcs passives and at typ, make signal-crossings.
 
+3.12 Input buffers over 1.5 V in test mode
+------------------------------------------
+
+With test_en at 1 and 0.5 Vppd at the pads at 3.465 V, the peak detector's
+input buffers xqbp and xqbn reached 1.55 to 1.79 V collector-emitter at
+250 MHz and 1.50 to 1.71 V at 2 GHz over the three corners and both
+temperature ends, worst at fast_hot and -20 C. Each buffer's collector sat on
+vcc through 1.25 kohm while its emitter followed its output a Vbe down, so
+its Vce grew by the whole negative excursion of the output. Its current,
+which swings with the coupling node's 5 kohm and the peak devices' charge,
+also pulled the collector down at the positive peaks, to 0.1 V Vce at
+2 GHz. The fullswing bench held test_en at 0 and so never saw it. The
+collector now hangs on a divider of 1.5 kohm to vcc and 1 kohm to the
+buffer's own output, so it follows 0.4 of the output swing through
+0.6 kohm. Vce now runs 0.61 to 1.20 V at 250 MHz and 0.39 to 1.15 V at
+2 GHz, and the largest Vce of the block in test mode is 1.39 V, on the
+output cascodes. The fullswing bench now also runs test mode at 2 GHz and
+250 MHz through a detector reset. Runs: fullswing at the three corners,
+3.465 V, -20 and 85 C, before and after the change; testmode at the three
+corners.
+
 4 Logic
 =======
 

@@ -6,8 +6,10 @@ S {}
 E {}
 N -900 -510 -900 -620 {}
 N 900 -510 900 -620 {}
-N -900 -450 -900 -370 {}
-N 900 -450 900 -370 {}
+N -900 -450 -900 -410 {}
+N -900 -410 -900 -370 {}
+N 900 -450 900 -410 {}
+N 900 -410 900 -370 {}
 N -900 -310 -900 -270 {}
 N -900 -270 -900 -230 {}
 N 900 -310 900 -270 {}
@@ -30,9 +32,11 @@ N 900 -200 880 -200 {}
 N 880 -200 880 -150 {}
 N -900 -340 -820 -340 {}
 N 900 -340 820 -340 {}
-N -1100 -340 -1020 -340 {}
+N -1100 -340 -1060 -340 {}
+N -1060 -340 -1020 -340 {}
 N -1020 -340 -940 -340 {}
-N 1100 -340 1020 -340 {}
+N 1100 -340 1060 -340 {}
+N 1060 -340 1020 -340 {}
 N 1020 -340 940 -340 {}
 N -1020 -340 -1020 -320 {}
 N 1020 -340 1020 -320 {}
@@ -79,6 +83,10 @@ N 2220 400 2320 400 {}
 N 2320 400 2460 400 {}
 N 2460 400 2720 400 {}
 N -1400 -340 -1100 -340 {}
+N -1060 -410 -900 -410 {}
+N -1060 -350 -1060 -340 {}
+N 1060 -410 900 -410 {}
+N 1060 -350 1060 -340 {}
 N -460 -60 -240 -60 {}
 N -240 -60 -80 -60 {}
 N -80 -60 80 -60 {}
@@ -159,15 +167,25 @@ output, offset removed by
 the coupling} -1330 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -900 -480 0 0 {name=RCp
 w=2e-6
-l=9.36e-6
+l=11.3e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1
 }
-T {1.25 kohm at 200 uA keeps Vce
-under 1.3 V at the swing trough} -1330 -510 0 0 0.2 0.2 {}
+T {RCp over RTp: 1.5 and 1 kohm from vcc to
+outp, so the collector follows 0.4 of the
+output: Vce 0.6 to 1.2 V at full swing} -1330 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1060 -380 0 0 {name=RTp
+w=2e-6
+l=7.45e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
 C {sg13g2_pr/sg13_hv_nmos.sym} -920 -200 0 0 {name=MGp
 l=0.45u
 w=4u
@@ -232,15 +250,25 @@ output, offset removed by
 the coupling} 1180 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 -480 0 1 {name=RCn
 w=2e-6
-l=9.36e-6
+l=11.3e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1
 }
-T {1.25 kohm at 200 uA keeps Vce
-under 1.3 V at the swing trough} 1180 -510 0 0 0.2 0.2 {}
+T {RCn over RTn: 1.5 and 1 kohm from vcc to
+outn, so the collector follows 0.4 of the
+output: Vce 0.6 to 1.2 V at full swing} 1180 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1060 -380 0 1 {name=RTn
+w=2e-6
+l=7.45e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 -200 0 1 {name=MGn
 l=0.45u
 w=4u
