@@ -204,7 +204,8 @@ acting.
      - at most 3 %
      - 0.98 %
      - 0.99 % (fast_hot); 1.09 % (typ, mismatch sample 6 of 8)
-   * - Largest HBT collector-emitter voltage, 3.465 V, 0.5 Vppd at the pads
+   * - Largest HBT collector-emitter voltage, 3.465 V, 0.5 Vppd at the pads,
+       test mode off at 2 GHz and on at 2 GHz and 250 MHz
      - at most 1.5 V
      - 1.38 V (-20 C)
      - 1.39 V (slow_cold, -20 C)
@@ -553,6 +554,15 @@ also the hold current of det_pk. The comparator compares the ladder tap with
 det_ref seen through a matched rppd string, so both of its inputs have the
 same source resistance. The thresholds are ratios of rppd resistors times
 1.2 V, with a PTAT part from the replica's current density.
+
+Each buffer's collector is fed from a divider of 1.5 kohm to vcc and 1 kohm
+to the buffer's own output, so the collector follows 0.4 of the output swing
+through 0.6 kohm. Its collector-emitter voltage then stays between 0.61 and
+1.20 V at full swing and 250 MHz, and between 0.39 and 1.15 V at 2 GHz, at
+every corner and at 3.465 V (fullswing bench). In normal mode the dividers
+load each output with 2.5 kohm to vcc, which lowers the limited swing by
+about 1 %. Each collector sits between vcc and its buffer's base, so no
+junction conducts from the outputs while test mode is off.
 
 The code stands for the middle of its interval. The swing it reports is
 
@@ -1276,8 +1286,10 @@ Every level is set relative to vcc. The stage loads share a common-mode
 resistor, which keeps each stage output at least 0.15 V (s1) or 0.25 V (s2)
 below vcc in limiting. Each EF current source absorbs about 1.1 V (EF1, EF2)
 or 1.0 V (EF3) in its collector and emitter resistors, and the EF2 and EF3
-collectors sit 0.2 V and 0.3 V below vcc on a decoupled resistor, so no HBT
-exceeds 1.5 V collector-emitter at 3.465 V and full input swing.
+collectors sit 0.2 V and 0.3 V below vcc on a decoupled resistor. The
+detector's input buffers take their collectors from a divider to their own
+output (Section 5). No HBT exceeds 1.5 V collector-emitter at 3.465 V and
+full input swing, with test mode off or on.
 
 The stage currents at typical are given below, from the power bench, which
 prints each branch beside its plan (sign-off run of CI on revision a950bf0).
@@ -1484,7 +1496,10 @@ The sign-off configuration of the driver runs every bench at the typical,
 slow_cold (ss, wcs, 3.135 V, -20 C) and fast_hot (ff, bcs, 3.465 V, 85 C)
 corners, the S-parameter rows also at -20, 27 and 85 C on each corner, the
 breakdown row at 3.465 V at both temperature ends, and the THD and test-mode
-rows with eight fixed-seed mismatch samples. Benches drive the block from
+rows with eight fixed-seed mismatch samples. The breakdown row's bench drives
+0.5 Vppd at the pads with test mode off at 2 GHz, then with test mode on at
+2 GHz and 250 MHz through a detector reset as long as the sequencer's, and
+takes the largest Vce of every HBT over the three runs. Benches drive the block from
 50 ohm per side through an 80 pH bump onto a 50 fF pad and load each output
 with the modulator model. Gain, bandwidth, peaking and stability are taken
 with the electrode across the outputs, and output return loss from a second
@@ -1495,7 +1510,9 @@ pads, bumps and the modulator's terminations.
 Benches whose logic is idle use the analog core with the sequencer's outputs
 at their idle levels, because an Icarus co-simulation in ngspice cannot be
 reset or run twice in one session. The power, start-up and test-mode benches
-run the whole block with the sequencer.
+run the whole block with the sequencer. The breakdown bench's test-mode runs
+drive the sequencer's outputs from sources on its schedule, because its three
+runs share one session.
 
 The model bench runs at each corner, fits the model to that corner's chain
 and detector runs and compares the two (Section 8). The sequencer's bench and

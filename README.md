@@ -49,7 +49,7 @@ samples where the row names them.
 | Output offset, 8 mismatch samples (own row) | at most 100 mV | | 36.4 mV | typ, sample 6 | extracted |
 | THD at 1.0 Vppd, 2 GHz | at most 3 % | 0.98 % | 0.99 % | fast_hot | extracted |
 | THD, 8 mismatch samples | at most 3 % | | 1.09 % | typ, sample 6 | extracted |
-| Largest HBT Vce, 3.465 V, 0.5 Vppd at the pads, 2 GHz | at most 1.5 V | 1.38 V (-20 C) | 1.39 V | slow_cold, -20 C | extracted |
+| Largest HBT Vce, 3.465 V, 0.5 Vppd at the pads, test mode off at 2 GHz and on at 2 GHz and 250 MHz | at most 1.5 V | 1.38 V (-20 C) | 1.39 V | slow_cold, -20 C | extracted |
 | Largest HBT Vce, 3.465 V, PRBS7 at full swing (own row) | at most 1.5 V | | 1.42 V | fast_hot, -20 C | extracted |
 | Largest HBT Vce through power-up, power-down and enable (own row) | at most 1.5 V | 3.34 V (3.3 V) | 3.51 V | fast_hot, 85 C | extracted, **pending** |
 | Supply power, test mode off | at most 500 mW | 338.9 mW | | typical only | extracted |
