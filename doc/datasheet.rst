@@ -555,14 +555,18 @@ det_ref seen through a matched rppd string, so both of its inputs have the
 same source resistance. The thresholds are ratios of rppd resistors times
 1.2 V, with a PTAT part from the replica's current density.
 
-Each buffer's collector is fed from a divider of 1.5 kohm to vcc and 1 kohm
-to the buffer's own output, so the collector follows 0.4 of the output swing
-through 0.6 kohm. Its collector-emitter voltage then stays between 0.61 and
-1.20 V at full swing and 250 MHz, and between 0.39 and 1.15 V at 2 GHz, at
-every corner and at 3.465 V (fullswing bench). In normal mode the dividers
-load each output with 2.5 kohm to vcc, which lowers the limited swing by
-about 1 %. Each collector sits between vcc and its buffer's base, so no
-junction conducts from the outputs while test mode is off.
+In test mode each buffer's collector is fed from a divider of 2.2 kohm to vcc
+and a thick-oxide pMOS switch to the buffer's own output, whose on-resistance
+(about 1.4 kohm at typical, 1.1 to 2.0 kohm over the corners and
+temperatures)
+is the lower leg. The collector then follows about 0.4 of the output swing
+through about 0.9 kohm. At full swing and 3.465 V the buffers' Vce stays
+between 0.53 and 1.22 V with a 250 MHz tone. With a 2 GHz tone it reaches
+1.15 V, and the buffers saturate at the output's positive peaks (0.12 V at
+least). Both figures hold over the three corners at -20 and 85 C (fullswing
+bench). With test_en at 0 the switches are open, so each collector rests on
+vcc, each output carries only the open switch's 2 fF, and no junction
+conducts from the outputs.
 
 The code stands for the middle of its interval. The swing it reports is
 
@@ -1512,7 +1516,9 @@ at their idle levels, because an Icarus co-simulation in ngspice cannot be
 reset or run twice in one session. The power, start-up and test-mode benches
 run the whole block with the sequencer. The breakdown bench's test-mode runs
 drive the sequencer's outputs from sources on its schedule, because its three
-runs share one session.
+runs share one session. The sparam deck starts the unpowered detector's
+supply, hold, coupling and bias nodes at 0 V, where they settle, because its
+operating point otherwise fails at -20 C after small changes of the netlist.
 
 The model bench runs at each corner, fits the model to that corner's chain
 and detector runs and compares the two (Section 8). The sequencer's bench and

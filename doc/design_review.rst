@@ -374,5 +374,6 @@ signoff/pending with its reason. No limit was eased.
      - In test mode at full swing the detector's input buffers reach 1.79 V
        collector-emitter (fast_hot, -20 C); fullswing held test_en low.
      - serious
-     - Buffer collectors tapped from a 1.5/1 kohm divider to their output.
+     - Buffer collectors on 2.2 kohm to vcc and a 1.4 kohm pMOS switch to
+       their output, closed in test mode only.
      - fullswing, test mode on (row breakdown)

@@ -335,22 +335,58 @@ wcs passives and at typ, make signal-crossings.
 ------------------------------------------
 
 With test_en at 1 and 0.5 Vppd at the pads at 3.465 V, the peak detector's
-input buffers xqbp and xqbn reached 1.55 to 1.79 V collector-emitter at
-250 MHz and 1.50 to 1.71 V at 2 GHz over the three corners and both
-temperature ends, worst at fast_hot and -20 C. Each buffer's collector sat on
-vcc through 1.25 kohm while its emitter followed its output a Vbe down, so
-its Vce grew by the whole negative excursion of the output. Its current,
-which swings with the coupling node's 5 kohm and the peak devices' charge,
-also pulled the collector down at the positive peaks, to 0.1 V Vce at
-2 GHz. The fullswing bench held test_en at 0 and so never saw it. The
-collector now hangs on a divider of 1.5 kohm to vcc and 1 kohm to the
-buffer's own output, so it follows 0.4 of the output swing through
-0.6 kohm. Vce now runs 0.61 to 1.20 V at 250 MHz and 0.39 to 1.15 V at
-2 GHz, and the largest Vce of the block in test mode is 1.39 V, on the
-output cascodes. The fullswing bench now also runs test mode at 2 GHz and
-250 MHz through a detector reset. Runs: fullswing at the three corners,
-3.465 V, -20 and 85 C, before and after the change; testmode at the three
-corners.
+input buffers xqbp and xqbn reached 1.55 to 1.79 V collector-emitter at 250
+MHz and 1.50 to 1.71 V at 2 GHz over the three corners and both temperature
+ends, worst at fast_hot and -20 C. Each buffer's collector sat on vcc
+through 1.25 kohm while its emitter followed its output a Vbe down, so its
+Vce grew by the whole negative excursion of the output. Its current, which
+swings with the coupling node's 5 kohm and the peak devices' charge, also
+pulled the collector down at the positive peaks, to 0.1 V Vce at 2 GHz. The
+fullswing bench held test_en at 0 and so never saw it. In test mode the
+collector now hangs on a divider of 2.2 kohm to vcc and about 1.4 kohm to
+the buffer's own output, so it follows about 0.4 of the output swing through
+about 0.9 kohm. The fullswing bench now also runs test mode at 2 GHz and 250
+MHz through a detector reset. Runs: fullswing at the three corners, 3.465 V,
+-20 and 85 C, before and after the change; testmode at the three corners.
+
+The first cut left the divider connected with test_en at 0 as well, which
+loads each output with 2.5 kohm in normal mode. In the whole sign-off run of
+.ci/run on a clean clone of revision dd59040 the sparam bench then found no
+operating point at fast_hot and -20 C: gmin and source stepping failed with
+a NaN in a self-heating node, and the transient start had not ended after 30
+minutes. The divider's lower leg is now a thick-oxide pMOS switch driven by
+on_b, open with test_en at 0, so in normal mode the collector rests on vcc
+and the outputs carry only the open switch. A 20 um switch in series with
+0.7 kohm lowered the bandwidth at slow_cold and 85 C from 24.3 to 22.9 GHz
+through its drain capacitance behind the resistor. A 6 um switch alone,
+whose on-resistance is the whole leg, gave 23.9 GHz there and 29.9 GHz at 27
+C, below the 30 GHz stretch row that the earlier design met (30.5 GHz). A 4
+um switch under 2.2 kohm gives 24.1 and 30.2 GHz. Runs: sparam in the
+sign-off run of .ci/run on revision dd59040; sparam at slow_cold, 27 and 85
+C, for each switch.
+
+3.13 Operating point lost at -20 C
+----------------------------------
+
+With the 4 um switch the sparam bench lost its operating point at typ and
+-20 C in the same way. Operating points of the sparam deck at the nine
+corner and temperature points, taken for twelve variants of the detector
+(the divider always connected, alone or with keeper resistors of 50 to 200
+kohm on the buffers' emitters, and switches of 4 and 6 um, alone or with
+pull-downs on the hold nodes, a trickle resistor or emitter keepers), failed
+at one -20 C point in most variants, and never at 27 or 85 C. Switching off
+self-heating, as a diagnostic only, of the two buffers, of the 16 replica
+devices or of all 50 detector HBTs made the failing point converge in some
+variants and not in others. The simulator's options (rshunt of 1e10 and
+1e11, more gmin and source steps, itl1, abstol, vntol, gmin and noopiter)
+each left some of the failing cases failed. With test_en at 0 the detector
+is unpowered, and its supply, hold, coupling and bias nodes are held only by
+leakage at 0 V. Nodesets at 0 V on those seven nodes made all nine failing
+cases converge, the always-connected divider at fast_hot and -20 C among
+them, so the sparam deck now carries them. The eight points that converged
+without them give the same figures to the printed digit. Runs: operating
+points of the sparam deck at the nine points for each variant; sparam at the
+three corners.
 
 4 Logic
 =======

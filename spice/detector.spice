@@ -9,7 +9,7 @@
 xswitch vcc gnd on_b vcc_det det_switch
 
 * peak detector, ladder and comparator
-xpeak   vcc vcc_det gnd outp outn det_pk det_ref rst_h vbd peak_detector
+xpeak   vcc vcc_det gnd outp outn det_pk det_ref rst_h vbd on_b peak_detector
 xladder vcc_det gnd det_pk lad b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 vbd det_ref ref
 + threshold_ladder
 xcmp    vcc_det vdd_core gnd lad ref clk_h cmp comparator

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-N -900 -510 -900 -620 {}
-N 900 -510 900 -620 {}
-N -900 -450 -900 -410 {}
-N -900 -410 -900 -370 {}
-N 900 -450 900 -410 {}
-N 900 -410 900 -370 {}
+N -900 -570 -900 -620 {}
+N 900 -570 900 -620 {}
+N -900 -510 -900 -500 {}
+N -900 -500 -900 -370 {}
+N 900 -510 900 -500 {}
+N 900 -500 900 -370 {}
 N -900 -310 -900 -270 {}
 N -900 -270 -900 -230 {}
 N 900 -310 900 -270 {}
@@ -83,10 +83,12 @@ N 2220 400 2320 400 {}
 N 2320 400 2460 400 {}
 N 2460 400 2720 400 {}
 N -1400 -340 -1100 -340 {}
-N -1060 -410 -900 -410 {}
-N -1060 -350 -1060 -340 {}
-N 1060 -410 900 -410 {}
-N 1060 -350 1060 -340 {}
+N -1060 -500 -900 -500 {}
+N -1060 -440 -1060 -340 {}
+N -1060 -470 -1030 -470 {}
+N 1060 -500 900 -500 {}
+N 1060 -440 1060 -340 {}
+N 1060 -470 1030 -470 {}
 N -460 -60 -240 -60 {}
 N -240 -60 -80 -60 {}
 N -80 -60 80 -60 {}
@@ -157,6 +159,7 @@ C {opin.sym} 280 -110 0 0 {name=p6 lab=det_pk}
 C {opin.sym} 2400 -60 0 0 {name=p7 lab=det_ref}
 C {ipin.sym} -1400 200 0 0 {name=p8 lab=det_rst}
 C {ipin.sym} -1400 260 0 0 {name=p9 lab=vbd}
+C {ipin.sym} -1400 320 0 0 {name=p10 lab=on_b}
 C {sg13g2_pr/npn13G2.sym} -920 -340 0 0 {name=QBp
 model=npn13G2
 spiceprefix=X
@@ -165,27 +168,31 @@ Nx=1
 T {single Nx=1, about 2 fF on the
 output, offset removed by
 the coupling} -1330 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -900 -480 0 0 {name=RCp
+C {sg13g2_pr/rppd.sym} -900 -540 0 0 {name=RCp
 w=2e-6
-l=11.3e-6
+l=16.5e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1
 }
-T {RCp over RTp: 1.5 and 1 kohm from vcc to
-outp, so the collector follows 0.4 of the
-output: Vce 0.6 to 1.2 V at full swing} -1330 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1060 -380 0 0 {name=RTp
-w=2e-6
-l=7.45e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
+T {RCp over MSp: 2.2 kohm and the switch's
+1.4 kohm from vcc to outp in test mode, so
+the collector follows 0.4 of the output} -1400 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1080 -470 0 0 {name=MSp
+l=0.45u
+w=4u
+ng=1
 m=1
+model=sg13_hv_pmos
+spiceprefix=X
 }
+T {divider switch, 1.4 kohm on,
+2 fF on outp while open
+with test_en at 0} -1330 -440 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1100 -470 0 0 {name=l34 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} -1030 -470 0 1 {name=l35 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} -920 -200 0 0 {name=MGp
 l=0.45u
 w=4u
@@ -248,27 +255,31 @@ Nx=1
 T {single Nx=1, about 2 fF on the
 output, offset removed by
 the coupling} 1180 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -480 0 1 {name=RCn
+C {sg13g2_pr/rppd.sym} 900 -540 0 1 {name=RCn
 w=2e-6
-l=11.3e-6
+l=16.5e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1
 }
-T {RCn over RTn: 1.5 and 1 kohm from vcc to
-outn, so the collector follows 0.4 of the
-output: Vce 0.6 to 1.2 V at full swing} 1180 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1060 -380 0 1 {name=RTn
-w=2e-6
-l=7.45e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
+T {RCn over MSn: 2.2 kohm and the switch's
+1.4 kohm from vcc to outn in test mode, so
+the collector follows 0.4 of the output} 1180 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -470 0 1 {name=MSn
+l=0.45u
+w=4u
+ng=1
 m=1
+model=sg13_hv_pmos
+spiceprefix=X
 }
+T {divider switch, 1.4 kohm on,
+2 fF on outn while open
+with test_en at 0} 1180 -440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 -470 0 1 {name=l36 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 1030 -470 0 0 {name=l37 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 -200 0 1 {name=MGn
 l=0.45u
 w=4u

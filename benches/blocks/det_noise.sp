@@ -34,7 +34,7 @@ rsn     emfn outn 25
 vdet    vcc_det 0 {vdd}
 vhi     hi  0 {vdd}
 vlo     lo  0 0
-xpeak   vcc vcc_det 0 outp outn det_pk det_ref lo vbd peak_detector
+xpeak   vcc vcc_det 0 outp outn det_pk det_ref lo vbd lo peak_detector
 xladder vcc_det 0 det_pk lad lo lo hi lo lo hi hi lo hi hi vbd det_ref ref threshold_ladder
 xcmp    vcc_det vdd_core 0 lad ref lo cmp comparator
 
