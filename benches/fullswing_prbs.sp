@@ -6,6 +6,7 @@
 
 .include spice/dhowdriver.spice
 .include benches/lib/fixture.spice
+.include benches/lib/detector_off.spice
 .include benches/lib/prbs7_28g.spice
 
 * The pattern is 0.25 Vppd (p - n) with 12 ps edges. The control block sets

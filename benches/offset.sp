@@ -6,6 +6,7 @@
 
 .include spice/dhowdriver.spice
 .include benches/lib/fixture.spice
+.include benches/lib/detector_off.spice
 
 vcc   vcc      0 {vdd}
 vcore vdd_core 0 {vdd_core}

@@ -6,6 +6,7 @@
 
 .include spice/dhowdriver.spice
 .include benches/lib/fixture.spice
+.include benches/lib/detector_off.spice
 
 .param lin = 1  lout = 1  cpad = 1  cel = 1  lsup = 1e-6
 
@@ -48,18 +49,6 @@ xe4 p4 vsup electrode cscale={cel}
 
 xdut vcc vdd_core 0 inp inn outp outn iref en test_en
 + code4 code3 code2 code1 code0 cmp_clk det_rst cmp dhowdriver_core
-
-* ------------------------------------------------------------------------------
-* Operating point of the unpowered detector
-* ------------------------------------------------------------------------------
-
-* With test_en at 0 the detector's supply, hold, coupling and bias nodes are
-* held only by leakage and settle at 0 V. Starting them there lets the
-* operating point converge at -20 C, where gmin and source stepping otherwise
-* fail on a self-heating NaN after small changes of the netlist.
-.nodeset v(xdut.xdet.vcc_det)=0 v(xdut.xdet.det_pk)=0 v(xdut.xdet.det_ref)=0
-+ v(xdut.xdet.xpeak.vb)=0 v(xdut.xdet.xpeak.ap)=0 v(xdut.xdet.xpeak.an)=0
-+ v(xdut.xdet.xpeak.ar)=0
 
 * ------------------------------------------------------------------------------
 * Networks

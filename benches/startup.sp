@@ -7,6 +7,7 @@
 * out the platform reference, which is fed from vcc outside the block.
 
 .include spice/dhowdriver.spice
+.include benches/lib/detector_off.spice
 
 * ------------------------------------------------------------------------------
 * Stimulus

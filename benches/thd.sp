@@ -6,6 +6,7 @@
 
 .include spice/dhowdriver.spice
 .include benches/lib/fixture.spice
+.include benches/lib/detector_off.spice
 
 .param ain   = 0.09
 .param ftone = 2e9

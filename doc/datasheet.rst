@@ -1516,9 +1516,10 @@ at their idle levels, because an Icarus co-simulation in ngspice cannot be
 reset or run twice in one session. The power, start-up and test-mode benches
 run the whole block with the sequencer. The breakdown bench's test-mode runs
 drive the sequencer's outputs from sources on its schedule, because its three
-runs share one session. The sparam deck starts the unpowered detector's
-supply, hold, coupling and bias nodes at 0 V, where they settle, because its
-operating point otherwise fails at -20 C after small changes of the netlist.
+runs share one session. The benches that hold test_en at 0 start the
+unpowered detector's supply, hold, coupling and bias nodes at 0 V, where
+they settle, because the core's operating point otherwise fails at -20 C
+after small changes of the netlist.
 
 The model bench runs at each corner, fits the model to that corner's chain
 and detector runs and compares the two (Section 8). The sequencer's bench and

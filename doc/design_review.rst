@@ -371,9 +371,9 @@ signoff/pending with its reason. No limit was eased.
        typical table.
      - makefile.test (default goal all, and a fragment-first case)
    * - R4-10
-     - In test mode at full swing the detector's input buffers reach 1.79 V
+     - Test mode at full swing: detector input buffers at 1.79 V
        collector-emitter (fast_hot, -20 C); fullswing held test_en low.
      - serious
-     - Buffer collectors on 2.2 kohm to vcc and a 1.4 kohm pMOS switch to
-       their output, closed in test mode only.
+     - Buffer collectors on a divider to their output, closed by a switch
+       in test mode.
      - fullswing, test mode on (row breakdown)

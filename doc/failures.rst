@@ -383,10 +383,14 @@ each left some of the failing cases failed. With test_en at 0 the detector
 is unpowered, and its supply, hold, coupling and bias nodes are held only by
 leakage at 0 V. Nodesets at 0 V on those seven nodes made all nine failing
 cases converge, the always-connected divider at fast_hot and -20 C among
-them, so the sparam deck now carries them. The eight points that converged
-without them give the same figures to the printed digit. Runs: operating
-points of the sparam deck at the nine points for each variant; sparam at the
-three corners.
+them. The eight points that converged without them give the same figures to
+the printed digit. In the sign-off run of .ci/run on a clean clone of
+revision 1ba5da1, whose sparam deck carried them, the startup bench lost its
+operating point at fast_hot, 3.465 V and -20 C in the same way, and with
+them it converges. Every bench that holds test_en at 0 now includes them
+(benches/lib/detector_off.spice). Runs: operating points of the sparam deck
+at the nine points for each variant, and of the startup deck at fast_hot,
+3.465 V and -20 C; sparam at the three corners.
 
 4 Logic
 =======
@@ -597,6 +601,24 @@ at every corner (1.097, 1.086 and 1.119 Vppd against 1.14 Vppd) and the thd
 bench gives 3.30 % at typical. The detector deck's operating point with the
 bias block's output-tail mirror at half its size is not mended. Runs: model
 at each corner on patched copies of revision a68e437, and thd at typical.
+
+7.7 Biquad bandwidth missed under a planted fault
+-------------------------------------------------
+
+With the detector's switched divider in place, the planted fault
+interstage_tails_at_input_size stopped the model bench at slow_cold in the
+sign-off run of .ci/run on revision 1ba5da1: the fitted biquad put the -3 dB
+point at 34.11 GHz against the chain's 32.11 GHz, over the fit's own 5 %
+bound, so the row gave no value and the fault counted as not caught. The
+chain holds a shelf near -2.5 dB there, where a small error of the fit moves
+the -3 dB point far. The points from half the measured bandwidth up now
+count four times in the fit, which gives 33.35 GHz (3.9 %) there and keeps
+the six chain responses of that run, with and without the fault, within
+4 % of their bandwidth. Fitting through the first point past 1.1 times the
+bandwidth instead lost the fast_hot fit by 0.74 dB, and a weight of 30 lost
+its bandwidth by 5.9 %. Runs: the fit on the ac.dat files of that run; the
+model bench at the three corners and, with the fault applied to a copy, at
+slow_cold.
 
 8 Low frequency and offset
 ==========================

@@ -101,6 +101,22 @@ test filter-1.5 {a shelf: zero below the poles is recovered} -body {
         [near [dict get $fit pole_q] 0.26 0.02]
 } -result {ok ok ok}
 
+# A shelf whose fall past it is steeper than two poles, as the chain's is:
+# fitted evenly, the biquad's -3 dB point lands more than 5 % away.
+test filter-1.6 {a shelf with a fourth-order fall: bandwidth held to 5 %} -body {
+    set frequencies {}
+    set responses {}
+    for {set i 0} {$i <= 60} {incr i} {
+        set f [expr {1e8 * pow(10.0, $i / 20.0)}]
+        set magnitude [expr {[model_fit::biquad_magnitude 2.4 8e9 34e9 0.28 $f] / sqrt(1.0 + ($f / 55e9) ** 4)}]
+        set phase [model_fit::biquad_phase 8e9 34e9 0.28 $f]
+        lappend frequencies $f
+        lappend responses [list [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]]
+    }
+    set fit [model_fit::filter $frequencies $responses]
+    near [expr {[dict get $fit fitted_bw_hz] / [dict get $fit measured_bw_hz]}] 1.0 0.05
+} -result ok
+
 test filter-2.1 {response that never falls 3 dB} -body {
     lassign [biquad_response 3.0 1e15 1e13 0.7 0] frequencies responses
     model_fit::filter $frequencies $responses

@@ -5,6 +5,7 @@
 
 .include spice/dhowdriver.spice
 .include benches/lib/fixture.spice
+.include benches/lib/detector_off.spice
 
 * Small-signal gain from the differential EMF to the modulator at 1 GHz, set
 * from the .ac before the tone runs.

@@ -15,6 +15,7 @@ namespace eval model_fit {
     # detector law allowance).
     variable filter_error_db      0.5
     variable bandwidth_error      0.05
+    variable band_edge_weight     4.0
     variable compression_reach_db 1.5
     variable compression_error_db 0.25
     variable law_error_v          0.001
@@ -68,11 +69,13 @@ proc model_fit::bandwidth {frequencies magnitudes reference_hz} {
 # measured bandwidth, then a pure delay to the phase left over. At fast_hot
 # the chain holds a shelf near -2.5 dB out to about 60 GHz and falls steeply
 # past it, which one zero cannot follow on both sides, so the fit stops
-# just past the bandwidth.
+# just past the bandwidth. On such a shelf a small error moves the -3 dB
+# point far, so the points from half the bandwidth up count four times.
 proc model_fit::filter {frequencies responses} {
     variable pi
     variable filter_error_db
     variable bandwidth_error
+    variable band_edge_weight
     if {[llength $frequencies] < 10 || [llength $frequencies] != [llength $responses]} {
         error "the response holds [llength $frequencies] frequencies and [llength $responses] values"
     }
@@ -82,22 +85,24 @@ proc model_fit::filter {frequencies responses} {
 
     set fit_f {}
     set fit_db {}
+    set fit_weight {}
     foreach f $frequencies magnitude $magnitudes {
         if {$f <= 1.1 * $measured_bw} {
             lappend fit_f $f
             lappend fit_db [expr {20.0 * log10($magnitude)}]
+            lappend fit_weight [expr {$f >= 0.5 * $measured_bw ? $band_edge_weight : 1.0}]
         }
     }
 
-    set objective [list apply {{fit_f fit_db log_gain log_zero log_pole log_q} {
+    set objective [list apply {{fit_f fit_db fit_weight log_gain log_zero log_pole log_q} {
         set sum 0.0
-        foreach f $fit_f db $fit_db {
+        foreach f $fit_f db $fit_db weight $fit_weight {
             set value [model_fit::biquad_magnitude [expr {exp($log_gain)}] [expr {exp($log_zero)}] \
                 [expr {exp($log_pole)}] [expr {exp($log_q)}] $f]
-            set sum [expr {$sum + (20.0 * log10($value) - $db) ** 2}]
+            set sum [expr {$sum + $weight * (20.0 * log10($value) - $db) ** 2}]
         }
         return $sum
-    }} $fit_f $fit_db]
+    }} $fit_f $fit_db $fit_weight]
     # Two starts, zero above the poles and zero below them, as a response
     # rolls off plainly or holds a shelf; the smaller residual is kept.
     set best ""
